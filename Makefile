@@ -1,0 +1,40 @@
+# ullsi: schematics to netlists, the main run, tests and sign-off
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := integrator1 integrator2 qfront comparator dac bias clockgen
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := build/xschem/home
+
+.PHONY: all setup netlists test pytest signoff clean
+
+all: setup netlists
+	signoff sim signoff/ullsi.toml modulator_dc --corner typ
+
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	mkdir -p build && touch $@
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder under HOME, also under an empty one
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p $(XSCHEM_HOME)/.xschem build/xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	test -s $@
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: setup netlists
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Error-correction model and measurement code of the ullsi modulator."""

@@ -1,0 +1,156 @@
+"""Whole-modulator transient runs in ngspice, and the codes read back from them."""
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import ec, measure
+from .rawfile import transient
+
+CLOCK_HZ = 40.96e6
+PERIOD = 1.0 / CLOCK_HZ
+SAMPLE_DELAY = PERIOD / 2 + 8e-9
+THERM = [f"therm{k}" for k in range(7)]
+BOOSTED = ["p1ah", "p2ah", "p1h", "p2h"]
+PROBES = ["v(xdut.xclock.vddh)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.link_p)", "v(xdut.link_n)",
+          "v(xdut.xint1.gate_a_p)", "v(xdut.xint1.gate_a_n)", "v(xdut.xint2.gate_a_p)", "v(xdut.xint2.gate_a_n)"]
+SPICE_LEVELS = ["spice/wireload.spice", "spice/quantizer.spice", "spice/ullsi.spice"]
+
+
+def root():
+    return Path(__file__).resolve().parent.parent
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def input_steps(levels_ua, periods, edge=1e-9):
+    """Piecewise-constant input: levels_ua[k] held for periods[k] clock periods."""
+    points, t = [(0.0, levels_ua[0] * 1e-6)], 0.0
+    for level, count in zip(levels_ua, periods):
+        if t > 0:
+            points.append((t + edge, level * 1e-6))
+        t += count * PERIOD
+        points.append((t, level * 1e-6))
+    return points
+
+
+SOLVERS = [
+    ("* the whole loop is too slow for a 245-period run at reltol 1e-4 with the default solver,\n"
+     "* so it runs with KLU from a power-up (KLU cannot find the operating point) at reltol 1e-3\n"
+     ".option reltol=1e-3 klu"),
+    ("* second try after KLU stopped on a time step: trapezoidal integration\n"
+     ".option reltol=1e-3 klu method=trap"),
+]
+
+
+def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}", solver=0):
+    stop = periods * PERIOD + 2e-9
+    lines = [f"* {title}"]
+    lines += [f".include {p}" for p in includes]
+    lines += [
+        "",
+        "* supply and references",
+        "* the supply ramps up with every node at zero; its source drives vdd directly, because a",
+        "* series resistance with a bypass capacitor stopped the time steps at slow_cold",
+        f"vsupply vdd 0 pwl(0 0 20n {vdd})",
+        f"vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        "rclock clock_source clk 50",
+        "ireference vdd iref 10u",
+        "rreference vdd iref 100meg",
+        "",
+        "* input, Norton source with 1 MOhm and 200 fF",
+        f"iinp 0 inp {pwl(input_points)}",
+        "rinp inp 0 1meg",
+        "cinp inp 0 200f",
+        f"iinn inn 0 {pwl(input_points)}",
+        "rinn inn 0 1meg",
+        "cinn inn 0 200f",
+        "",
+        "xdut vdd 0 inp inn iref clk " + " ".join(THERM) + " ullsi",
+        "",
+        "* error-correction inputs",
+    ]
+    lines += [f"cload{k} therm{k} 0 10f" for k in range(7)]
+    lines += [
+        "",
+        SOLVERS[solver],
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        f"tran 0.2n {stop:.6g} 0 0.5n uic",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck, workdir):
+    """Run one deck; any error ends the bench. Returns CPU seconds and whether time steps ran out."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = log.read_text(errors="replace")
+    bad = [l for l in text.splitlines()
+           if l.lower().startswith(("error", "fatal")) or "timestep too small" in l.lower()]
+    if any("timestep too small" in l.lower() for l in bad):
+        return cpu, False
+    if status != 0 or bad:
+        raise RuntimeError(f"ngspice failed ({status}) on {deck}: {bad[:3]}")
+    return cpu, True
+
+
+def simulate(workdir, name, **deck):
+    """Write and run the deck, with the second solver if the first runs out of time steps."""
+    cpu_total = 0.0
+    for solver in range(len(SOLVERS)):
+        path = Path(workdir) / f"{name}.sp"
+        path.write_text(deck_text(solver=solver, **deck))
+        cpu, finished = run_ngspice(path, workdir)
+        cpu_total += cpu
+        if finished:
+            return cpu_total, solver
+    raise RuntimeError(f"ngspice ran out of time steps with every solver on {name}")
+
+
+def codes(vectors, vdd, periods):
+    """Quantizer codes c[n], read in phi2 of each period."""
+    t = vectors["time"]
+    instants = np.arange(periods) * PERIOD + SAMPLE_DELAY
+    if instants[-1] > t[-1]:
+        raise ValueError("run ends before the last sampling instant")
+    bits = [measure.sample_levels(t, vectors[f"v({n})"], instants, vdd) for n in THERM]
+    return ec.code_from_therm(np.stack(bits, axis=1))
+
+
+def dc_estimate_ua(code, window=200):
+    """Input read from the corrected codes: sinc2 mean of w, over the digital alpha, in uA."""
+    w = ec.to_loop_units(ec.correct(code))
+    return measure.sinc2_average(w, window) / ec.ALPHA * measure.D_UA
+
+
+def env_paths():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and workdir and vdd):
+        raise SystemExit("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    return header, netlist, Path(workdir), float(vdd)
+
+
+def includes(header, netlist):
+    base = root()
+    return [header, netlist] + [str(base / p) for p in SPICE_LEVELS]
+
+
+def load(raw):
+    return transient(raw)
