@@ -59,7 +59,7 @@ Blocks
 Characteristics
 ---------------
 
-Figures are from the sign-off run of 19 December 2026 on the schematics (transistors, estimated wire
+Figures are from the sign-off in the run of .ci/run on commit 56ac4a1, 19 December 2026, on the schematics (transistors, estimated wire
 loads, no layout). The table of every row at every corner is in the README.
 
 .. list-table::

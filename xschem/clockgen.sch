@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {boosted phases swing 0 to vddh, which the pump holds near 1.54 V with a shunt regulator} -400 -360 0 0 0.3 0.3 {}
-T {vddh can be probed as v(xdut.vddh)} -400 -330 0 0 0.3 0.3 {}
+T {vddh is the boosted rail, the node to probe for its level} -400 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -250 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -230 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=clk}

@@ -30,8 +30,9 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 
 ## Results
 
-All figures come from one run of `signoff run signoff/ullsi.toml` on 19 December 2026, on the
-schematics of every block (transistors; no layout is drawn yet). A figure that misses its limit is
+All figures come from the run of `.ci/run` on a clean clone of commit 56ac4a1 on 19 December 2026
+(its `signoff run signoff/ullsi.toml`), on the schematics of every block (transistors; no layout is
+drawn yet). A figure that misses its limit is
 listed in `signoff/pending` with its reason.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Met |
@@ -51,8 +52,10 @@ listed in `signoff/pending` with its reason.
 | DAC current against 25 µA, % | ±1 | 0.33 | 0.83 | -0.76 | 0.46 | yes |
 
 At slow_cold the whole-loop transient stops on a time step, so the rows of the modulator bench have
-no figure there. The longest bench is modulator_dc, 2029 s of CPU at slow_hot on one thread; the
-whole sign-off took 34 minutes on 8 cores (248 CPU-minutes).
+no figure there.
+
+The longest bench is modulator_dc, 1817 s of CPU at fast_cold on one thread, and the whole of
+`.ci/run` took 34 minutes on 8 cores.
 
 ![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
