@@ -1,4 +1,4 @@
-"""Whole modulator at +0.5 FS: corrected, sinc2-averaged DC error, pin excursion, boost level."""
+"""Whole modulator at +0.5 FS: corrected, sinc2-averaged DC error and the loop's own figures."""
 import sys
 
 import numpy as np
@@ -16,7 +16,8 @@ def main():
     periods = STARTUP + SETTLE + WINDOW
     saves = [f"v({n})" for n in modbench.THERM] + ["v(inp)", "v(inn)"]
     saves += [f"v(xdut.{n})" for n in modbench.BOOSTED] + modbench.PROBES
-    cpu, solver = modbench.simulate(
+    saves += modbench.memory_saves()
+    cpu = modbench.simulate(
         workdir, "modulator_dc", title="ullsi at +0.5 FS", includes=modbench.includes(header, netlist),
         input_points=modbench.input_steps([INPUT_UA], [periods]), periods=periods, saves=saves,
         raw="modulator_dc.raw")
@@ -24,22 +25,43 @@ def main():
 
     code = modbench.codes(v, vdd, periods)
     estimate = modbench.dc_estimate_ua(code, WINDOW)
-    window = v["time"] >= (STARTUP + SETTLE) * modbench.PERIOD
-    excursion = max(np.ptp(v["v(inp)"][window]), np.ptp(v["v(inn)"][window]))
-    boost = max(v[f"v(xdut.{n})"].max() for n in modbench.BOOSTED)
+    first = STARTUP + SETTLE
+
+    # pins at the phi1 sampling instants, where the gate switch of the tracking cell opens
+    sampling = measure.falling_edges(v["time"], v["v(xdut.p1ah)"], vdd / 2)
+    sampling = sampling[sampling >= first * modbench.PERIOD] - 0.05e-9
+    if len(sampling) < WINDOW - 1:
+        raise ValueError(f"only {len(sampling)} phi1 sampling instants in the {WINDOW}-period window")
+    excursion = max(np.ptp(np.interp(sampling, v["time"], v[pin])) for pin in ("v(inp)", "v(inn)"))
+
+    boost = max(v[name].max() for name in modbench.boost_vectors(v))
+
+    # the loop's own leak, fitted from the held currents of both cells of integrator1
+    decision = np.where(code >= 4, 1.0, -1.0)
+    held_a = modbench.held_state(v, "xint1", "a", periods)
+    held_b = modbench.held_state(v, "xint1", "b", periods)
+    leak_a, _, _ = measure.fit_leak(held_a[first:], decision[first:])
+    leak_b, _, _ = measure.fit_leak(held_b[first + 1:], decision[first:-1])
 
     print(f"estimate_ua = {estimate:.5f}")
     print(f"mean_code = {code[-WINDOW:].mean():.4f}")
     print(f"error_pct_fs = {measure.dc_error_pct_fs(estimate, INPUT_UA):.4f}")
+    print(f"loop_leak_pct = {100 * max(abs(leak_a), abs(leak_b)):.4f}")
+    print(f"loop_leak_a_pct = {100 * leak_a:.4f}")
+    print(f"loop_leak_b_pct = {100 * leak_b:.4f}")
+    for cell, current in (("int1", modbench.J1), ("int2", modbench.J2)):
+        mean = modbench.mean_cell_current(v, f"x{cell}", first)
+        print(f"cell_current_{cell}_pct = {100 * (mean / current - 1):.3f}")
+    print(f"u1_low_d = {held_a[first:].min():.4f}")
+    print(f"u1_high_d = {held_a[first:].max():.4f}")
     print(f"pin_excursion_mv = {1e3 * excursion:.3f}")
     print(f"boost_peak_v = {boost:.4f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"solver_retries = {solver}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as err:
+    except (RuntimeError, ValueError, OSError, KeyError) as err:
         print(f"modulator_dc failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -7,14 +7,12 @@ import numpy as np
 
 from ullsi import measure, modbench
 
-# memory transistors of the A cells, which hold the state in phi2 (integrator1) and phi1 (integrator2)
-INT1_A = ("i(@n.xdut.xint1.xmmap.nsg13_lv_nmos[ids])", "i(@n.xdut.xint1.xmman.nsg13_lv_nmos[ids])")
+# integrator2 cell a holds its state in phi1
 INT2_A = ("i(@n.xdut.xint2.xmmap.nsg13_lv_nmos[ids])", "i(@n.xdut.xint2.xmman.nsg13_lv_nmos[ids])")
-INT1_SIGN = 1.0
 INT2_SIGN = 1.0
-UNIT1 = 25e-6
 UNIT2 = 12.5e-6
 ENVELOPE = (-1.2, 2.6)
+BASELINE = (20, 60)
 RETURN_PERIOD = 100
 PERIODS = 140
 
@@ -28,12 +26,19 @@ def main():
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "overload.raw"
     v = modbench.load(raw)
     k = np.arange(PERIODS)
-    u1 = state(v, INT1_A, (k + 1) * modbench.PERIOD - 1e-9, UNIT1, INT1_SIGN)
+    u1 = modbench.held_state(v, "xint1", "a", PERIODS)
     u2 = state(v, INT2_A, k * modbench.PERIOD + modbench.PERIOD / 2 - 1e-9, UNIT2, INT2_SIGN)
+    # the limit cycle before the overload must itself lie in the bound, or the count says nothing
+    baseline = u1[slice(*BASELINE)]
+    print(f"baseline_low_d = {baseline.min():.4f}")
+    print(f"baseline_high_d = {baseline.max():.4f}")
+    if baseline.min() < ENVELOPE[0] or baseline.max() > ENVELOPE[1]:
+        raise ValueError(f"state before the overload spans {baseline.min():.3f} D to {baseline.max():.3f} D, "
+                         f"outside the bound {ENVELOPE[0]} D to {ENVELOPE[1]} D")
     periods, recovered = measure.recovery_periods(u1, RETURN_PERIOD, *ENVELOPE)
     print(f"recovery_cycles = {periods}")
     print(f"recovered = {int(recovered)}")
-    print(f"u1_mean_before_d = {u1[20:60].mean():.4f}")
+    print(f"u1_mean_before_d = {baseline.mean():.4f}")
     print(f"u1_peak_overload_d = {u1[60:RETURN_PERIOD].max():.4f}")
     print(f"u2_peak_d = {np.abs(u2).max():.4f}")
 

@@ -98,3 +98,144 @@ circuit, and no limit was eased.
      - The boosted rail is clamped, and the highest boosted phase level is measured in the whole
        modulator at every corner.
      - boost_peak row (modulator_dc), clock_phases bench
+
+Review of the first circuit
+---------------------------
+
+The first circuit that closed the loop at typ was read again against its own runs and netlists. The
+findings below were each seen in those runs. The status of each fix is given in the failures list and
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The leak of integrator1 inside the running loop is 2.2 % a period at typ, 5.8 % at slow_hot and
+       1.25 % at fast_cold, fitted from the loop's memory currents, while int1_leak reads 1.42, 4.80 and
+       1.04 %. The fitted leak predicts the DC error within 0.1 %FS at all three corners, so the DC miss
+       is leak alone, and the pin-charge share given for it before is about zero.
+     - high
+     - Integrator1 leak at most 1 % in the loop at every corner, aiming at 0.5 %. int1_leak runs on the
+       clock generator's phases, over the loop's state range and with the loop's solver settings.
+     - int1_leak at every corner, and loop_leak_pct, which modulator_dc fits from the held currents of
+       both memory cells
+   * - F2
+     - Both integrators run below their cell current (integrator1 83 to 89 µA against 100 µA,
+       integrator2 35 to 37.5 µA against 50 µA), because the common-mode sink carries 4.86 times the
+       sense diode where the sizing says 4. Integrator2 clips near 2.9 D, and its low cell falls to
+       12.8 µA at slow_cold at +0.5 FS and to 0.1 µA in overload.
+     - high
+     - Common-mode current within 2 % of J at every corner, with matched drain voltages in the sense and
+       sink mirrors. Both integrators carry their 0 dBFS states (3.2 D and 3.45 D) with margin.
+     - cell-current figures of both integrators in int1_leak and in modulator_dc, at every corner
+   * - F3
+     - At slow_hot the fold sources sit 49 to 63 mV in triode in every state, because the fold node is
+       placed from ground. The fold sinks are 11 to 30 mV in triode and the low-side sink cascode 32 to
+       44 mV. The memory gates sit at 0.36 to 0.47 V at typ, which leaves the sink stack no room.
+     - high
+     - Fold node placed from the supply side, and room for the sink stack. Every device of both stacks
+       at least 50 mV out of triode at the 0 dBFS peak and at the low-side state, at slow_hot and
+       slow_cold.
+     - int1_leak headroom figure over both stacks and both states, at every corner
+   * - F4
+     - The pump always runs at full strength and a shunt burns what the load does not take. Clocks draw
+       0.72 mW at typ and 0.98 mW at fast_cold against 0.15 mW, and at ss, 1.32 V and -40 C the boosted
+       rail reaches 1.67 to 1.69 V, above the 1.65 V gate limit.
+     - high
+     - Only the memory-gate switches are boosted (the pins take PMOS switches), the pump is sized for its
+       load and regulated by skipping pump cycles, and the rail aims at about 1.55 V.
+     - clock_phases with its clock-power figure, power_typ, and the boost_rail_high_supply row at
+       slow_cold with 1.32 V
+   * - F5
+     - The pump switches in the wrong order. The transfer switch closes before the plate has risen and
+       stays closed after it falls, so about 0.7 pC an edge flows back. The slow_cold whole-loop stall
+       falls 0.4 ns before p1ah rises, and the trapezoidal retry rings above 1.65 V.
+     - high
+     - Plate up, transfer on, transfer off, plate down, precharge, with slower edges on the wide
+       switches. modulator_dc runs on one solver setting and fails when it stops.
+     - modulator_dc at slow_cold on its first solver
+   * - F6
+     - The boosted rail can stall at start-up. At slow_cold vddh crept from 0.556 to 0.617 V over periods
+       3 to 5 with every phase stuck, because the level shifters run from vddh.
+     - medium
+     - A start-up path into vddh driven from the vdd domain.
+     - start-up figure of clock_phases with a slow supply ramp, at every corner
+   * - F7
+     - With a gain of one from the tracking cell to the sinks, the common-mode track loops sit at 0 dB by
+       construction, so their margins say nothing, and the loops with no crossing at slow_hot are those.
+       The common-mode amplifier loop and the dump loop were never broken.
+     - medium
+     - Tian's breaks on the common-mode amplifier loops and the dump loops, besides the differential
+       track loops, cut inside the netlist that the sign-off supplies.
+     - loop_stability at every corner
+   * - F8
+     - At slow_cold the state already spans -0.73 D to 2.79 D before the overload, outside the fixed
+       bound, so the 38 periods measure the ordinary limit cycle. The post never checked the baseline.
+     - medium
+     - The post prints the baseline excursion and fails when the baseline is out of the bound.
+     - overload at every corner
+   * - F9
+     - The differential track-loop crossover is 50 to 56 MHz at slow_hot against 99 to 110 MHz at
+       slow_cold, so a single-pole estimate puts the 10 ns error near 4 % at slow_hot, where no bench
+       looked. memory_settling used ideal pulses and left out the pin kick and the DAC step.
+     - medium
+     - memory_settling on the clock generator's phases, with the pin kick and the DAC step, printing its
+       figure at every corner (the row stays at slow_cold).
+     - memory_settling
+   * - F10
+     - The quantizer inputs are not held. qp - qn follows the integrator2 state by up to 0.40 V at the
+       clip, because XMCP and XMCN sit near triode, so the copy ratio changes with the threshold index.
+     - medium
+     - XMCP and XMCN at least 0.1 V out of triode over XM0's current range at slow_hot and fast_cold.
+     - quantizer_dc, printing the largest excursion of qp and qn from the comparison level
+   * - F11
+     - After a high state the comparison still moves when the latches fire (up to 5 % of Delta a
+       nanosecond), because the common node has a 7 ns time constant and XM0 cuts off, and at typ the
+       decision lands only 0.35 to 0.55 ns before integrator2 moves the quantizer input.
+     - medium
+     - A bleed through XM0, a faster common node, and comparator_timing on the clock generator's edges
+       with a step of several Delta ahead of the 1 % input.
+     - comparator_timing at every corner
+   * - F12
+     - No bench sees a wrong quantizer. quantizer_dc took each threshold from a crossing of either sign
+       and never read therm, comparator_timing clocked only comparator 3, and Hl(1) = 0 hides the LSBs
+       from the DC result, so a swapped cmp5 pair passed every bench.
+     - medium
+     - Crossing direction checked, a clocked thermometer check at ±0.5 LSB around every threshold, and a
+       bubble check.
+     - quantizer_dc, and the planted fault that swaps one comparator's inputs
+   * - F13
+     - The matching that sets the DC result was never drawn. D passes three mirrors in series and enters
+       the DC result one for one, and the pin bias sources that carry the DAC common mode feed the fold
+       node in phi1 only, so their mismatch is an input offset.
+     - medium
+     - 30 fixed-seed samples of D and of integrator1's input offset, each a row, and a DC budget table
+       in the datasheet.
+     - dac_mismatch and int1_offset rows, 30 samples each
+   * - F14
+     - pin_excursion judged the peak-to-peak over both phases, but the cell samples at the end of phi1.
+       At the sampling instant the pins move 0.3 mV over the last 2.5 ns.
+     - low
+     - The row keeps its 20 mV limit and judges each pin at the phi1 sampling instants over the window.
+       The phi2 swing enters memory_settling as the pin kick.
+     - modulator_dc
+   * - F15
+     - boost_peak took the largest value of every time point, so it read 1.72 V of trapezoidal ringing,
+       and boost_rail looked at periods 24 to 36 with loads 32 mV lighter than the loop's.
+     - low
+     - Largest level from time zero with the real loads, from a gear run.
+     - clock_phases, modulator_dc
+   * - F16
+     - Integrator1's thermal noise alone allows 51.3 dB at -6 dBFS at typ and 53.5 dB at slow_hot against
+       the model's 56 dB row. The fold source (3 J at a 0.24 V overdrive) gives half of it.
+     - high
+     - Integrator1 sized against one budget of headroom, leak, settling and noise: fold and sink currents
+       as small as the track loop allows, the fold source at the largest voltage that the stack leaves,
+       the longest tau that settling allows.
+     - int1_noise at every corner, noise at 125 C, a row of at least 57 dB

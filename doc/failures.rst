@@ -143,7 +143,10 @@ DC error at typ, -2.39 %FS against ±2 %FS
    3. Fold cascode at 0.5 um (leak 1.43 %) and the DAC reference widened by 0.6 % to centre D on IREF
       over the corners: -2.39 %FS at typ, -4.98 %FS at slow_hot, -1.75 %FS at fast_cold.
 
-   The leak accounts for about -1.4 %FS. Most of the rest is taken to be charge from the pins, which
-   move by 270 to 490 mV between the phases because the dump branch does not hold them when the DAC
-   steers 50 uA into it; this share was not simulated apart. A longer sink (2 um) brought the leak to
-   1.23 % but slowed the common-mode loop, and memory settling at slow_cold rose to 0.27 %.
+   These figures were later read again against the loop's own memory currents. The leak inside the
+   running loop, fitted from u1[n+1] = x - D d + (1 - leak) u1, is 2.2 % a period at typ, 5.8 % at
+   slow_hot and 1.25 % at fast_cold, against 1.42, 4.80 and 1.04 % on the int1_leak bench, and it
+   predicts the DC error within 0.1 %FS at all three corners. The whole miss is therefore leak, and
+   the share of pin charge is about zero, although the pins move by 270 to 490 mV between the phases.
+   The int1_leak bench read low because it ran on ideal pulses with symmetric states and another
+   solver setting than the loop.

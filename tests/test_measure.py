@@ -72,3 +72,55 @@ def test_recovery_sees_low_side_and_no_return():
     state = [0.0] * 5 + [-1.5, -1.3, 0.0, 0.0]
     assert measure.recovery_periods(state, 5, -1.2, 2.6) == (2, True)
     assert measure.recovery_periods([3.0, 3.0, 3.0], 0, -1.2, 2.6) == (3, False)
+
+
+def loop_record(leak, periods=240, x=0.4, gain=1.0, seed=5):
+    """Ideal first-order loop with a leaking integrator and a comparator on its own state."""
+    rng = np.random.default_rng(seed)
+    u, d = np.zeros(periods), np.zeros(periods)
+    for n in range(periods):
+        d[n] = 1.0 if u[n] + 0.05 * rng.standard_normal() > 0 else -1.0
+        if n + 1 < periods:
+            u[n + 1] = (1 - leak) * u[n] + x - gain * d[n]
+    return u, d
+
+
+@pytest.mark.parametrize("leak", [0.005, 0.022])
+def test_leak_fit_recovers_the_loop(leak):
+    u, d = loop_record(leak)
+    fitted, x, gain = measure.fit_leak(u, d)
+    assert fitted == pytest.approx(leak, abs=1e-9)
+    assert x == pytest.approx(0.4) and gain == pytest.approx(1.0)
+
+
+def test_leak_fit_ignores_the_sign_of_the_state():
+    u, d = loop_record(0.01)
+    assert measure.fit_leak(-u, d)[0] == pytest.approx(0.01, abs=1e-9)
+    assert measure.fit_leak(u, -d)[0] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_leak_fit_sees_a_decision_one_period_late():
+    u, d = loop_record(0.01)
+    late, _, _ = measure.fit_leak(u[1:], d[:-1])
+    assert abs(late - 0.01) > 0.005
+
+
+def test_leak_fit_refuses_bad_records():
+    u, d = loop_record(0.01)
+    with pytest.raises(ValueError):
+        measure.fit_leak(u[:10], d[:10])
+    with pytest.raises(ValueError):
+        measure.fit_leak(u, np.ones_like(d))
+    with pytest.raises(ValueError):
+        measure.fit_leak(u, d[:-1])
+    bad = u.copy()
+    bad[7] = np.nan
+    with pytest.raises(ValueError):
+        measure.fit_leak(bad, d)
+
+
+def test_falling_edges_only():
+    t = np.arange(9.0)
+    v = np.array([0, 1, 1, 0, 0, 1, 1, 0.5, 0])
+    assert list(measure.falling_edges(t, v, 0.5)) == pytest.approx([2.5, 7.0])
+    assert len(measure.falling_edges(t, 1 - v, 0.9)) == 2

@@ -89,3 +89,36 @@ def recovery_periods(state, start, low, high):
     if last == len(outside) - 1:
         return len(outside), False
     return last + 1, True
+
+
+def fit_leak(state, decision):
+    """Leak l, input x and DAC gain g fitted from u[n+1] - u[n] = x - g d[n] - l u[n].
+
+    state and decision are aligned: decision[n] acts between state[n] and state[n+1].
+    """
+    u = np.asarray(state, dtype=float)
+    d = np.asarray(decision, dtype=float)
+    if u.ndim != 1 or u.shape != d.shape:
+        raise ValueError("state and decision must be equal-length sequences")
+    if len(u) < 20:
+        raise ValueError(f"{len(u)} periods are too few for a leak fit")
+    if not (np.isfinite(u).all() and np.isfinite(d).all()):
+        raise ValueError("state or decision holds a value that is not finite")
+    if np.ptp(d[:-1]) == 0:
+        raise ValueError("the decision never changes, so the DAC gain cannot be told from the input")
+    step = u[1:] - u[:-1]
+    basis = np.column_stack([np.ones(len(step)), -d[:-1], -u[:-1]])
+    (x, g, leak), _, rank, _ = np.linalg.lstsq(basis, step, rcond=None)
+    if rank < 3:
+        raise ValueError("the leak fit is singular")
+    return float(leak), float(x), float(g)
+
+
+def falling_edges(time, wave, level):
+    """Times where a waveform falls through level, interpolated between samples."""
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(wave, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise ValueError("time and waveform must be equal-length records")
+    k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])

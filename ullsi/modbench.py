@@ -14,6 +14,10 @@ PERIOD = 1.0 / CLOCK_HZ
 SAMPLE_DELAY = PERIOD / 2 + 8e-9
 THERM = [f"therm{k}" for k in range(7)]
 BOOSTED = ["p1ah", "p2ah", "p1h", "p2h"]
+D_AMPS = 25e-6
+J1 = 100e-6
+J2 = 50e-6
+MEMORY = {"a": ("xmmap", "xmman"), "b": ("xmmbp", "xmmbn")}
 PROBES = ["v(xdut.xclock.vddh)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.link_p)", "v(xdut.link_n)",
           "v(xdut.xint1.gate_a_p)", "v(xdut.xint1.gate_a_n)", "v(xdut.xint2.gate_a_p)", "v(xdut.xint2.gate_a_n)"]
 SPICE_LEVELS = ["spice/wireload.spice", "spice/quantizer.spice", "spice/ullsi.spice"]
@@ -38,16 +42,12 @@ def input_steps(levels_ua, periods, edge=1e-9):
     return points
 
 
-SOLVERS = [
-    ("* the whole loop is too slow for a 245-period run at reltol 1e-4 with the default solver,\n"
-     "* so it runs with KLU from a power-up (KLU cannot find the operating point) at reltol 1e-3\n"
-     ".option reltol=1e-3 klu"),
-    ("* second try after KLU stopped on a time step: trapezoidal integration\n"
-     ".option reltol=1e-3 klu method=trap"),
-]
+# the whole loop is too slow for a 245-period run at reltol 1e-4 with the default solver,
+# so it runs with KLU from a power-up (KLU cannot find the operating point) at reltol 1e-3
+SOLVER = ".option reltol=1e-3 klu"
 
 
-def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}", solver=0):
+def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}"):
     stop = periods * PERIOD + 2e-9
     lines = [f"* {title}"]
     lines += [f".include {p}" for p in includes]
@@ -77,7 +77,7 @@ def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}", s
     lines += [f"cload{k} therm{k} 0 10f" for k in range(7)]
     lines += [
         "",
-        SOLVERS[solver],
+        SOLVER,
         "",
         ".control",
         "set num_threads=1",
@@ -91,7 +91,7 @@ def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}", s
 
 
 def run_ngspice(deck, workdir):
-    """Run one deck; any error ends the bench. Returns CPU seconds and whether time steps ran out."""
+    """Run one deck; any error, a time step that runs out included, ends the bench. Returns CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = Path(workdir) / (Path(deck).stem + ".log")
     with open(log, "w") as out:
@@ -101,24 +101,56 @@ def run_ngspice(deck, workdir):
     text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines()
            if l.lower().startswith(("error", "fatal")) or "timestep too small" in l.lower()]
-    if any("timestep too small" in l.lower() for l in bad):
-        return cpu, False
     if status != 0 or bad:
         raise RuntimeError(f"ngspice failed ({status}) on {deck}: {bad[:3]}")
-    return cpu, True
+    return cpu
 
 
 def simulate(workdir, name, **deck):
-    """Write and run the deck, with the second solver if the first runs out of time steps."""
-    cpu_total = 0.0
-    for solver in range(len(SOLVERS)):
-        path = Path(workdir) / f"{name}.sp"
-        path.write_text(deck_text(solver=solver, **deck))
-        cpu, finished = run_ngspice(path, workdir)
-        cpu_total += cpu
-        if finished:
-            return cpu_total, solver
-    raise RuntimeError(f"ngspice ran out of time steps with every solver on {name}")
+    """Write and run the deck once, on the one solver setting; returns CPU seconds."""
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(deck_text(**deck))
+    return run_ngspice(path, workdir)
+
+
+def memory_current(block, device):
+    return f"@n.xdut.{block}.{device}.nsg13_lv_nmos[ids]"
+
+
+def memory_saves():
+    return [memory_current(block, device) for block in ("xint1", "xint2")
+            for pair in MEMORY.values() for device in pair]
+
+
+def held_state(vectors, block, cell, periods, unit=D_AMPS):
+    """Differential state held by one cell, (Ip - In)/2 in units of D, once a period.
+
+    Cell a holds in phi2 and cell b in phi1; each is read 8 ns into its hold phase.
+    """
+    t = vectors["time"]
+    offset = SAMPLE_DELAY if cell == "a" else SAMPLE_DELAY - PERIOD / 2
+    instants = np.arange(periods) * PERIOD + offset
+    if instants[-1] > t[-1]:
+        raise ValueError("run ends before the last hold instant")
+    p, n = (np.interp(instants, t, vectors[f"i({memory_current(block, d)})"]) for d in MEMORY[cell])
+    return (p - n) / 2 / unit
+
+
+def mean_cell_current(vectors, block, first_period):
+    """Mean current of the four memory transistors of an integrator from a period on."""
+    t = vectors["time"]
+    keep = t >= first_period * PERIOD
+    waves = [vectors[f"i({memory_current(block, d)})"][keep] for pair in MEMORY.values() for d in pair]
+    return float(np.mean([np.trapezoid(w, t[keep]) / np.ptp(t[keep]) for w in waves]))
+
+
+def boost_vectors(vectors):
+    """Boosted phases and the boosted rail, as saved; a missing one is an error."""
+    names = [f"v(xdut.{n})" for n in BOOSTED] + ["v(xdut.xclock.vddh)"]
+    missing = [n for n in names if n not in vectors]
+    if missing:
+        raise KeyError(f"boosted levels not saved: {missing}")
+    return names
 
 
 def codes(vectors, vdd, periods):
