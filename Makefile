@@ -6,7 +6,7 @@ CELLS := integrator1 integrator2 qfront comparator dac bias clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all setup netlists test pytest signoff clean
+.PHONY: all setup netlists test pytest signoff crossed clean
 
 all: setup netlists
 	signoff sim signoff/ullsi.toml modulator_dc --corner typ
@@ -35,6 +35,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: setup netlists
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# crossed corners beside the sign-off's four, one short bench a block; outside CI
+CROSSED_BENCHES := int1_leak quantizer_dc comparator_timing dac_settling clock_phases
+
+crossed: setup netlists
+	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --out build/crossed -j 4 \
+	    --corner ss_high_supply_cold,ff_low_supply_hot,tt_passives_wcs,tt_passives_bcs
 
 clean:
 	rm -rf build

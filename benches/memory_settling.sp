@@ -3,20 +3,20 @@ memory_settling: integrator1 cell a, held-current error after a full-scale step 
 .param nstep=12
 .param tstep={nstep*per}
 .param tlong=60n
-.tran 20p {tstep+tlong+8n} uic
+.tran 0.1n {tstep+tlong+12n} 0 0.1n uic
 
 * the supply ramps up with every node at zero, as in the whole-modulator runs
 vdd vdd 0 pwl(0 0 20n {vdd})
 vss vss 0 0
 
-* two copies of integrator1 with their own bias, clock generator, dac and integrator2 load: the
-* cell under test runs on the clock, and the reference's phi1 of the step period lasts tlong, so it
+* two copies of integrator1, each with its own bias, clock generator, dac and integrator2 load;
+* the reference's clock is held high through the step period for tlong, so that its cell a
 * settles fully against the same held cell b
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {per/2-100p} {per})
 rclock clock_source clk 50
-bclockr long_source 0 v = time < {tstep+per/2-1n} ? v(clock_source) :
-+ {vdd}*(1 - min(1, max(0, (time - {tstep+tlong})/100p)))
-rclockr long_source clkr 50
+vlong long_source 0 pulse(0 {vdd} {tstep+per/2-2n} 100p 100p {tlong-per/2} 1)
+rlong long_source long 50
+xlong clkr clk long vdd 0 sg13g2_or2_1
 
 * input: +20 uA into inp and -20 uA into inn from the phi2 before the step period
 .param tin={tstep-6n}
@@ -33,17 +33,21 @@ csrp inrp 0 200f
 rsrn inrn 0 1meg
 csrn inrn 0 200f
 
-* msb: the dac turns over 3 ns into the phi2 before the step period, as after a decision,
-* so its step adds to the input step
-vmsb msb_source 0 pwl(0 {vdd} {tstep-per/2+3n} {vdd} {tstep-per/2+3.1n} 0)
-rmsb msb_source msb 50
-rmsbr msb_source msbr 50
+* msb: toggles 3 ns into every phi2, as in a limit cycle, and stays low from the phi2 before
+* the step period, so the dac turns over together with the input step
+vtoggle toggle_source 0 pulse(0 {vdd} {per/2+3n} 100p 100p {per-100p} {2*per})
+rtoggle toggle_source toggle 50
+venable enable_source 0 pulse({vdd} 0 {tstep-per/2+2n} 100p 100p 1 2)
+renable enable_source enable 50
+xmsb msb toggle enable vdd 0 sg13g2_and2_1
+rmsb msb msbd 50
+rmsbr msb msbr 50
 
 * cell under test
 ireference vdd iref 10u
 xbias vdd vss iref ibn1 ibp1 ibn2 ibp2 ibnq ibpq ibnd bias
 xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h clockgen
-xdac vdd vss msb ibnd inp inn l1p l1n dac
+xdac vdd vss msbd ibnd inp inn l1p l1n dac
 xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
 xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
 vl1p l1p on 0
@@ -71,17 +75,18 @@ vqbnr ibnqr 0 0.6
 
 .control
 set num_threads=1
-save p1ah q1ah @n.xdut.xmmap.nsg13_lv_nmos[ids] @n.xdut.xmman.nsg13_lv_nmos[ids]
+save vdd p1ah q1ah @n.xdut.xmmap.nsg13_lv_nmos[ids] @n.xdut.xmman.nsg13_lv_nmos[ids]
 + @n.xref.xmmap.nsg13_lv_nmos[ids] @n.xref.xmman.nsg13_lv_nmos[ids]
 run
 let per = 24.414e-9
 let tstep = 12*per
-let half = v(vdd)/2
+let tprev = tstep - per
+meas tran vdd_level find v(vdd) at=$&tstep
+let half = vdd_level/2
 let diff = (@n.xdut.xmmap.nsg13_lv_nmos[ids] - @n.xdut.xmman.nsg13_lv_nmos[ids])/2
 let diffr = (@n.xref.xmmap.nsg13_lv_nmos[ids] - @n.xref.xmman.nsg13_lv_nmos[ids])/2
 
-* held values: 3 ns after each cell's gate switch opens
-let tprev = tstep - per
+* held values, 3 ns after each gate switch opens
 meas tran open_before when p1ah=$&half fall=1 from=$&tprev
 meas tran open_step when p1ah=$&half fall=1 from=$&tstep
 meas tran open_long when q1ah=$&half fall=1 from=$&tstep
@@ -92,9 +97,11 @@ meas tran held_before find diff at=$&t_before
 meas tran held_step find diff at=$&t_step
 meas tran held_long find diffr at=$&t_long
 let track_ns = (open_step - tstep)*1e9
+let long_ns = (open_long - tstep)*1e9
 let step_ua = (held_long - held_before)*1e6
 let err = 100*abs(held_step - held_long)/abs(held_long - held_before)
 echo "track_ns = $&track_ns"
+echo "reference_track_ns = $&long_ns"
 echo "step_ua = $&step_ua"
 echo "error_pct = $&err"
 .endc

@@ -38,8 +38,8 @@ def main():
 
     # the loop's own leak, fitted from the held currents of both cells of integrator1
     decision = np.where(code >= 4, 1.0, -1.0)
-    held_a = modbench.held_state(v, "xint1", "a", periods)
-    held_b = modbench.held_state(v, "xint1", "b", periods)
+    held_a = modbench.held_state(v, "xdut.xint1", "a", periods)
+    held_b = modbench.held_state(v, "xdut.xint1", "b", periods)
     leak_a, _, _ = measure.fit_leak(held_a[first:], decision[first:])
     leak_b, _, _ = measure.fit_leak(held_b[first + 1:], decision[first:-1])
 
@@ -50,7 +50,7 @@ def main():
     print(f"loop_leak_a_pct = {100 * leak_a:.4f}")
     print(f"loop_leak_b_pct = {100 * leak_b:.4f}")
     for cell, current in (("int1", modbench.J1), ("int2", modbench.J2)):
-        mean = modbench.mean_cell_current(v, f"x{cell}", first)
+        mean = modbench.mean_cell_current(v, f"xdut.x{cell}", first)
         print(f"cell_current_{cell}_pct = {100 * (mean / current - 1):.3f}")
     print(f"u1_low_d = {held_a[first:].min():.4f}")
     print(f"u1_high_d = {held_a[first:].max():.4f}")

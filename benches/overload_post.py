@@ -26,7 +26,7 @@ def main():
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "overload.raw"
     v = modbench.load(raw)
     k = np.arange(PERIODS)
-    u1 = modbench.held_state(v, "xint1", "a", PERIODS)
+    u1 = modbench.held_state(v, "xdut.xint1", "a", PERIODS)
     u2 = state(v, INT2_A, k * modbench.PERIOD + modbench.PERIOD / 2 - 1e-9, UNIT2, INT2_SIGN)
     # the limit cycle before the overload must itself lie in the bound, or the count says nothing
     baseline = u1[slice(*BASELINE)]

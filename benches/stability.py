@@ -31,15 +31,14 @@ LOOPS = [
 ]
 
 BOOSTED_LEVEL = 1.5
-PHASES = ["p1", "p1b", "p2", "p2b", "p1a", "p1ab", "p2a", "p2ab", "p1ah", "p2ah", "p1h", "p2h"]
-PORTS = "vdd vss {inp} {inn} {op} {on} {ibn} {ibp} " + " ".join(PHASES)
+PORTS = "vdd vss {inp} {inn} {op} {on} {ibn} {ibp} " + " ".join(modbench.PHASES)
 
 
 def phase_levels(phase_on, vdd):
     """Static phases with phi1 or phi2 held active."""
     on = str(phase_on)
     levels = {}
-    for name in PHASES:
+    for name in modbench.PHASES:
         phase = name[1]
         high = BOOSTED_LEVEL if name.endswith("h") else vdd
         active = phase == on

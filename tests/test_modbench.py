@@ -63,26 +63,26 @@ def held_vectors(a_states, b_states, cell_current=100e-6, unit=25e-6):
     ap, bp = unit * np.array(ap), unit * np.array(bp)
     vectors = {"time": np.array(t)}
     for device, diff in (("xmmap", ap), ("xmman", -ap), ("xmmbp", bp), ("xmmbn", -bp)):
-        vectors[f"i({modbench.memory_current('xint1', device)})"] = cell_current + diff
+        vectors[f"i({modbench.memory_current('xdut.xint1', device)})"] = cell_current + diff
     return vectors
 
 
 def test_held_state_reads_each_cell_in_its_hold_phase():
     a, b = [0.5, -1.0, 2.0, 0.25], [-0.3, 0.7, 1.5, -2.0]
     v = held_vectors(a, b)
-    assert modbench.held_state(v, "xint1", "a", 4) == pytest.approx(a)
-    assert modbench.held_state(v, "xint1", "b", 4) == pytest.approx(b)
+    assert modbench.held_state(v, "xdut.xint1", "a", 4) == pytest.approx(a)
+    assert modbench.held_state(v, "xdut.xint1", "b", 4) == pytest.approx(b)
 
 
 def test_cell_current_is_the_mean_of_four_devices():
     v = held_vectors([1.0] * 6, [-1.0] * 6, cell_current=87e-6)
-    assert modbench.mean_cell_current(v, "xint1", 1) == pytest.approx(87e-6, rel=1e-3)
+    assert modbench.mean_cell_current(v, "xdut.xint1", 1) == pytest.approx(87e-6, rel=1e-3)
 
 
 def test_missing_memory_current_fails():
     v = held_vectors([0.5] * 4, [0.5] * 4)
-    del v[f"i({modbench.memory_current('xint1', 'xmmbn')})"]
+    del v[f"i({modbench.memory_current('xdut.xint1', 'xmmbn')})"]
     with pytest.raises(KeyError):
-        modbench.held_state(v, "xint1", "b", 4)
+        modbench.held_state(v, "xdut.xint1", "b", 4)
     with pytest.raises(KeyError):
         modbench.boost_vectors(v)

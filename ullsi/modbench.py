@@ -13,6 +13,7 @@ CLOCK_HZ = 40.96e6
 PERIOD = 1.0 / CLOCK_HZ
 SAMPLE_DELAY = PERIOD / 2 + 8e-9
 THERM = [f"therm{k}" for k in range(7)]
+PHASES = ["p1", "p1b", "p2", "p2b", "p1a", "p1ab", "p2a", "p2ab", "p1ah", "p2ah", "p1h", "p2h"]
 BOOSTED = ["p1ah", "p2ah", "p1h", "p2h"]
 D_AMPS = 25e-6
 J1 = 100e-6
@@ -113,16 +114,16 @@ def simulate(workdir, name, **deck):
     return run_ngspice(path, workdir)
 
 
-def memory_current(block, device):
-    return f"@n.xdut.{block}.{device}.nsg13_lv_nmos[ids]"
+def memory_current(path, device):
+    """Drain current of a memory transistor, path being the integrator's instance (xdut.xint1)."""
+    return f"@n.{path}.{device}.nsg13_lv_nmos[ids]"
 
 
-def memory_saves():
-    return [memory_current(block, device) for block in ("xint1", "xint2")
-            for pair in MEMORY.values() for device in pair]
+def memory_saves(paths=("xdut.xint1", "xdut.xint2")):
+    return [memory_current(path, device) for path in paths for pair in MEMORY.values() for device in pair]
 
 
-def held_state(vectors, block, cell, periods, unit=D_AMPS):
+def held_state(vectors, path, cell, periods, unit=D_AMPS):
     """Differential state held by one cell, (Ip - In)/2 in units of D, once a period.
 
     Cell a holds in phi2 and cell b in phi1; each is read 8 ns into its hold phase.
@@ -132,15 +133,15 @@ def held_state(vectors, block, cell, periods, unit=D_AMPS):
     instants = np.arange(periods) * PERIOD + offset
     if instants[-1] > t[-1]:
         raise ValueError("run ends before the last hold instant")
-    p, n = (np.interp(instants, t, vectors[f"i({memory_current(block, d)})"]) for d in MEMORY[cell])
+    p, n = (np.interp(instants, t, vectors[f"i({memory_current(path, d)})"]) for d in MEMORY[cell])
     return (p - n) / 2 / unit
 
 
-def mean_cell_current(vectors, block, first_period):
+def mean_cell_current(vectors, path, first_period):
     """Mean current of the four memory transistors of an integrator from a period on."""
     t = vectors["time"]
     keep = t >= first_period * PERIOD
-    waves = [vectors[f"i({memory_current(block, d)})"][keep] for pair in MEMORY.values() for d in pair]
+    waves = [vectors[f"i({memory_current(path, d)})"][keep] for pair in MEMORY.values() for d in pair]
     return float(np.mean([np.trapezoid(w, t[keep]) / np.ptp(t[keep]) for w in waves]))
 
 
