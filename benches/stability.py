@@ -103,6 +103,12 @@ def main():
         modbench.run_ngspice(path, folder)
         f, vx, vy, ip = tian.read_injections(folder / "stability.raw")
         ratio = tian.return_ratio(vx, vy, ip)
+        peak = 20 * np.log10(np.abs(ratio).max())
+        if peak < 0:
+            # a loop whose gain stays below unity cannot encircle -1, so no phase margin applies
+            print(f"loop: {loop[0]}, gain below unity at every frequency, peak {peak:.1f} dB")
+            print(f"peak_gain_db = {peak:.2f}")
+            continue
         try:
             margin, crossover = tian.phase_margin(f, ratio)
         except ValueError as err:

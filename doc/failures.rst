@@ -115,6 +115,17 @@ DAC current 4.2 % high
    mirror with a resistor-shifted cascode gate brought the error to +1.06 % at typ. Longer cascodes made
    it worse.
 
+DAC current spread of 1.5 % over mismatch
+   Open. Over 30 fixed-seed samples at typ (dac_settling, row dac_mismatch) D spans -3.9 % to
+   +5.0 % at mean and 3 sigma, against ±1 %. D passes three mirrors, and the kit's mismatch model
+   (3.9 mV um for the NMOS and 2.2 mV um for the PMOS threshold) with the operating points of that
+   run gives each its share: the IREF sink pair of the bias cell (48 um2 a device, gm/Id 12.2)
+   about 1.0 %, the PMOS source pair (40 um2, gm/Id 11.0) 0.54 %, and the dac's reference against
+   its tails (16 um2 units, gm/Id 10.4) 0.79 %, 1.37 % together. A sigma of 0.25 % needs about
+   30 times the gate area at these current densities, or a shorter chain (the dac tails mirrored
+   from the IREF sink directly) with about 10 times. The shared bias references set the first two
+   shares, so the change belongs with the next revision of the bias cell.
+
 Whole modulator
 ---------------
 
