@@ -1,6 +1,6 @@
 clock phases, boosted rail and start-up of clockgen with switch-gate loads
 
-.param ramp=2u
+.param ramp=1.5u
 
 * supply ramps from zero, the clock swing follows it
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -62,8 +62,8 @@ Xl_p2ah load_p2ah vss memory_switches
 set num_threads=1
 let period = 24.414n
 let half = period/2
-let ramp = 2u
-let settle = 1u
+let ramp = 1.5u
+let settle = 1.5u
 let tstop = ramp + settle
 tran 0.2n $&tstop uic
 
