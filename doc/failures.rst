@@ -110,6 +110,37 @@ Operating point of the clock generator failed at slow_cold
    The cross-coupled phase logic and the floating boosted rail did not converge. The clock bench ramps
    the supply from zero, which also gives the start-up time.
 
+Clocks drew 0.72 mW at typ, and the boosted rail reached 1.69 V at ss, 1.32 V, -40 C
+   The pump always ran at full strength and a shunt burned what the load did not take, so at 1.32 V
+   the shunt ran out of range. Only p1ah and p2ah are boosted now, the pump is sized for their load,
+   and a comparator skips pump cycles (see the clock generator's results below).
+
+Pump transfer switch closed before the plate rose and stayed closed after it fell
+   The transfer switch was driven from the main phase and the plate from the early one, so about
+   0.7 pC an edge flowed back from vddh at slow_cold, and the trapezoidal retry of the whole loop rang
+   above 1.65 V. The plate now follows the main phase, the transfer switch closes only once the plate
+   node itself is half up, and it opens with the early phase, one RC advance before the plate falls.
+   The precharge switch closes during the other phase's advanced phase.
+
+Boosted rail stalled near 0.6 V at start-up at slow_cold
+   The level shifters run from vddh, and the non-overlap loop waited for the boosted phases, so every
+   phase stayed put while vddh crept up. The non-overlap loop now senses vdd-level phases only, and a
+   small start-up pump on the vdd-domain clock (a 0.2 pF capacitor between an NMOS diode from vdd and a
+   PMOS diode into vddh) lifts vddh to about 1 V before the level shifters are needed.
+
+Boost figure read solver ringing and a lighter load
+   The first bench took the largest value at every time point of a trapezoidal run and looked at
+   periods 24 to 36 with 250 fF loads. The bench now runs gear from a supply ramp, loads each phase with
+   kit switch gates, and takes the largest rail and boosted-phase level from time zero.
+
+Advance of 0.26 ns at fast_cold
+   The 11 kOhm advance resistor was too short at the best-case resistor corner. It is now 18 kOhm.
+
+Rail trip spread 0.33 V over the process corners
+   A trip set by one PMOS source-gate drop scaled by 2.9 follows the threshold one for three. Part of
+   vdd is now fed into the sense divider, which lowers the scale to about 1.75, so the trip spreads
+   0.19 V from ss to ff at a fixed supply (1.48 to 1.59 V at ss, 1.26 to 1.44 V at ff in DC).
+
 DAC current 4.2 % high
    The tail transistors sat at about 0.65 V of drain voltage against 0.5 V at the reference. A cascoded
    mirror with a resistor-shifted cascode gate brought the error to +1.06 % at typ. Longer cascodes made

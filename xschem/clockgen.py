@@ -72,8 +72,9 @@ def phase_side(k, other):
              A=f"early{k}", B=f"early{k}_late", X=f"main{k}"),
         cell(f"Xmatch{k}", "or2_1", "vdd", "same delay as the main gate",
              A=f"early{k}", B="vss", X=f"advance{k}"),
-        cell(f"Xtransfer{k}", "and3_1", "vdd", "transfer closes after the plate rises and opens first",
-             A=f"early{k}", B=f"early{k}_late", C=fire, X=f"transfer{k}"),
+        cell(f"Xtransfer{k}", "and3_1", "vdd",
+             "transfer closes once the plate is half up and opens with the early phase",
+             A=f"early{k}", B=f"plate{k}", C=fire, X=f"transfer{k}"),
     ]
 
 
