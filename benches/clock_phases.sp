@@ -111,10 +111,8 @@ let high = vecmax(levels)
 compose tops values $&top1 $&top2
 let pump_top = vecmax(tops)
 
-* least rail once started
-let t_started = t_supply + startup
-meas tran low_rail min v(xdut.vddh) from=$&t_started to=$&tstop
-let low = low_rail
+* least rail and boosted plateau once settled
+let low = vh_low
 
 let gap = 1
 let adv_min = 1
