@@ -113,25 +113,46 @@ Operating point of the clock generator failed at slow_cold
 Clocks drew 0.72 mW at typ, and the boosted rail reached 1.69 V at ss, 1.32 V, -40 C
    The pump always ran at full strength and a shunt burned what the load did not take, so at 1.32 V
    the shunt ran out of range. Only p1ah and p2ah are boosted now, the pump is sized for their load,
-   and a comparator skips pump cycles (see the clock generator's results below).
+   and a comparator skips pump cycles. At ss, 1.32 V and -40 C the highest level from power-up is now
+   1.62 V.
 
 Pump transfer switch closed before the plate rose and stayed closed after it fell
    The transfer switch was driven from the main phase and the plate from the early one, so about
    0.7 pC an edge flowed back from vddh at slow_cold, and the trapezoidal retry of the whole loop rang
    above 1.65 V. The plate now follows the main phase, the transfer switch closes only once the plate
    node itself is half up, and it opens with the early phase, one RC advance before the plate falls.
-   The precharge switch closes during the other phase's advanced phase.
+   The precharge switch closes during the other phase's advanced phase. The top plate still rises to
+   about 2.0 V for the level shifter's delay, where the transfer PMOS, its gate at vddh, conducts as a
+   diode. No gate oxide on that node sees more than about 0.6 V.
 
 Boosted rail stalled near 0.6 V at start-up at slow_cold
    The level shifters run from vddh, and the non-overlap loop waited for the boosted phases, so every
    phase stayed put while vddh crept up. The non-overlap loop now senses vdd-level phases only, and a
    small start-up pump on the vdd-domain clock (a 0.2 pF capacitor between an NMOS diode from vdd and a
-   PMOS diode into vddh) lifts vddh to about 1 V before the level shifters are needed.
+   PMOS diode into vddh) lifts vddh to about 1 V before the level shifters are needed. From a 1.5 us
+   supply ramp the rail settles 0.31 us after the supply reaches 90 % at typ and 0.85 us at slow_cold.
 
 Boost figure read solver ringing and a lighter load
    The first bench took the largest value at every time point of a trapezoidal run and looked at
    periods 24 to 36 with 250 fF loads. The bench now runs gear from a supply ramp, loads each phase with
    kit switch gates, and takes the largest rail and boosted-phase level from time zero.
+
+Rail 0.1 V low at slow_cold with 0.8 pF pump capacitors
+   In the first transient of the skipping pump the rail averaged 1.42 V with 190 mV of ripple at
+   slow_cold, because two 0.8 pF cycles a period barely covered the rail's load. The pump capacitors
+   are now 1.2 pF and the reservoir 40 pF.
+
+Boosted level 1.42 V at slow_hot
+   Open. The skipping regulator leaves about 55 mV of ripple, and its trip falls by about 20 mV from
+   -40 C to 125 C, so the plateau of p1ah and p2ah drops to 1.42 V at slow_hot and slow_cold's rail to
+   1.45 V. Raising the trip is not possible because ss, 1.32 V and -40 C already reach 1.62 V. Less
+   ripple (a comparator with more gain at 1.08 V, smaller pump cycles) or a trip with less supply
+   dependence would give the room.
+
+Clock power above its 0.15 mW share
+   Open. With the agreed loads (30 switch gates of 10 um by 0.3 um and 40 fF of wire on every plain
+   phase) the gates alone take about 0.32 mW at typ, twice the share. The generator itself, pump and
+   regulator included, takes about 0.11 mW.
 
 Advance of 0.26 ns at fast_cold
    The 11 kOhm advance resistor was too short at the best-case resistor corner. It is now 18 kOhm.
