@@ -1,0 +1,148 @@
+int1_noise: sampled thermal noise of integrator1, static phi1, cell a tracking
+.param vboost=1.5
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* bias, ideal 10 uA references
+ibn1 vdd ibn1 10u
+rbn1 vdd ibn1 100meg
+ibp1 ibp1 0 10u
+rbp1 ibp1 0 100meg
+ibn2 vdd ibn2 10u
+rbn2 vdd ibn2 100meg
+ibp2 ibp2 0 10u
+rbp2 ibp2 0 100meg
+
+* phases frozen in phi1
+vp1 p1s 0 {vdd}
+vp1b p1bs 0 0
+vp2 p2s 0 0
+vp2b p2bs 0 {vdd}
+vp1a p1as 0 {vdd}
+vp1ab p1abs 0 0
+vp2a p2as 0 0
+vp2ab p2abs 0 {vdd}
+vp1ah p1ahs 0 {vboost}
+vp2ah p2ahs 0 0
+vp1h p1hs 0 {vboost}
+vp2h p2hs 0 0
+rp1 p1s p1 50
+rp1b p1bs p1b 50
+rp2 p2s p2 50
+rp2b p2bs p2b 50
+rp1a p1as p1a 50
+rp1ab p1abs p1ab 50
+rp2a p2as p2a 50
+rp2ab p2abs p2ab 50
+rp1ah p1ahs p1ah 50
+rp2ah p2ahs p2ah 50
+rp1h p1hs p1h 50
+rp2h p2hs p2h 50
+
+* input pins through the 1 Mohm, 200 fF source, dac common mode of D per side
+iinp 0 inp dc 0 ac 1
+rsp inp 0 1meg
+csp inp 0 200f
+rsn inn 0 1meg
+csn inn 0 200f
+idacp inp 0 25u
+idacn inn 0 25u
+
+xi1 vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
+
+* load: integrator2 with the dac's 12.5 uA common mode and a quantizer-like sink
+xi2 vdd vss on op q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
+id2p on 0 12.5u
+id2n op 0 12.5u
+vq2p q2p 0 0.7
+vq2n q2n 0 0.7
+
+.control
+set num_threads=1
+op
+let gm = @n.xi1.xmmap.nsg13_lv_nmos[gm]
+set gmv = "$&gm"
+noise v(xi1.gate_a_p, xi1.gate_a_n) iinp dec 40 1e6 1e10 1
+setplot noise1
+
+* weights of the integral: flicker cancels over the two inverting transfers of a
+* period, so the density at 10 MHz stands for the whole band below it
+let f = frequency
+let n = length(f)
+let w = 0*f
+let k = 1
+while k < n - 1
+  let w[k] = (f[k+1] - f[k-1])/2
+  let k = k + 1
+end
+let w[n-1] = (f[n-1] - f[n-2])/2
+let k = 0
+let low = 0
+while f[k] < 0.999e7
+  let low = low + w[k]
+  let w[k] = 0
+  let k = k + 1
+end
+let w[k] = w[k] + f[0] + low + (f[1] - f[0])/2
+
+let total = mean(onoise_spectrum^2*w)*n
+let fold = 0
+foreach d xmfp.nsg13_lv_pmos xmfn.nsg13_lv_pmos
+  let fold = fold + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+let sink = 0
+foreach d xmkp.nsg13_lv_nmos xmkn.nsg13_lv_nmos xmscp.nsg13_lv_nmos xmscn.nsg13_lv_nmos
+  let sink = sink + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+let memory = 0
+foreach d xmmap.nsg13_lv_nmos xmmbp.nsg13_lv_nmos xmman.nsg13_lv_nmos xmmbn.nsg13_lv_nmos
+  let memory = memory + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+let other = 0
+foreach d xmcp.nsg13_lv_pmos xmcn.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmpcn.nsg13_lv_pmos xsap.nsg13_lv_nmos xsan.nsg13_lv_nmos xsbp.nsg13_lv_nmos xsbn.nsg13_lv_nmos xsip.nsg13_lv_nmos xsin.nsg13_lv_nmos xmep.nsg13_lv_nmos xmen.nsg13_lv_nmos xmed.nsg13_lv_pmos xmem.nsg13_lv_pmos xmer.nsg13_lv_nmos xmrc.nsg13_lv_pmos xmrk.nsg13_lv_nmos xmsd.nsg13_lv_nmos xrs.nr1 xrr.nr1
+  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+
+let share_fold = 100*fold/total
+let share_sink = 100*sink/total
+let share_memory = 100*memory/total
+let share_other = 100*other/total
+let share_sum = share_fold + share_sink + share_memory + share_other
+echo "share_fold_pct = $&share_fold"
+echo "share_sink_pct = $&share_sink"
+echo "share_memory_pct = $&share_memory"
+echo "share_other_pct = $&share_other"
+
+* the device shares must account for the spectrum, or the split is void
+if abs(share_sum - 100) > 5
+  echo "error: device shares add up to $&share_sum % of the total"
+  quit 1
+end
+
+* track bandwidth from the input-to-gate transfer
+let h = onoise_spectrum/inoise_spectrum
+let edge = h[0]*0.7071
+let f3 = 0
+let k = 1
+while k < n
+  if h[k] < edge
+    let f3 = f[k-1] + (f[k] - f[k-1])*(h[k-1] - edge)/(h[k-1] - h[k])
+    let k = n
+  end
+  let k = k + 1
+end
+if f3 = 0
+  echo "error: the track transfer never falls 3 dB"
+  quit 1
+end
+let tau = 1e9/(2*pi*f3)
+echo "tau_ns = $&tau"
+
+* stored current noise a transfer, per side of the differential state
+let noise = $gmv*$gmv*total/4
+echo "noise_a2 = $&noise"
+let snr = 10*log10((10e-6)^2/2/(2*noise/64))
+echo "snr_db = $&snr"
+.endc
+.end
