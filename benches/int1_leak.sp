@@ -1,8 +1,10 @@
-int1_leak: pole and headroom of integrator1 loaded by integrator2
-.param per=24.414n edge=0.15n gap=0.4n adv=0.3n vboost=1.5
-.param tsettle={6*per}
+int1_leak: pole, cell currents and headroom of integrator1 loaded by integrator2
+.param per=24.414n n0=20
+.param t0={0.5n + n0*per}
+.option reltol=1e-3 klu
 
-vdd vdd 0 {vdd}
+* the supply ramps up with every node at zero, as in the whole-modulator runs
+vdd vdd 0 pwl(0 0 20n {vdd})
 vss vss 0 0
 
 * bias, ideal 10 uA references
@@ -15,194 +17,197 @@ rbn2 vdd ibn2 100meg
 ibp2 ibp2 0 10u
 rbp2 ibp2 0 100meg
 
-* clock phases, ideal pulses through 50 ohm
-vp1 p1s 0 pulse(0 {vdd} 0 {edge} {edge} {per/2-gap-edge} {per})
-vp1b p1bs 0 pulse({vdd} 0 0 {edge} {edge} {per/2-gap-edge} {per})
-vp2 p2s 0 pulse(0 {vdd} {per/2} {edge} {edge} {per/2-gap-edge} {per})
-vp2b p2bs 0 pulse({vdd} 0 {per/2} {edge} {edge} {per/2-gap-edge} {per})
-vp1a p1as 0 pulse(0 {vdd} 0 {edge} {edge} {per/2-gap-edge-adv} {per})
-vp1ab p1abs 0 pulse({vdd} 0 0 {edge} {edge} {per/2-gap-edge-adv} {per})
-vp2a p2as 0 pulse(0 {vdd} {per/2} {edge} {edge} {per/2-gap-edge-adv} {per})
-vp2ab p2abs 0 pulse({vdd} 0 {per/2} {edge} {edge} {per/2-gap-edge-adv} {per})
-vp1ah p1ahs 0 pulse(0 {vboost} 0 {edge} {edge} {per/2-gap-edge-adv} {per})
-vp2ah p2ahs 0 pulse(0 {vboost} {per/2} {edge} {edge} {per/2-gap-edge-adv} {per})
-vp1h p1hs 0 pulse(0 {vboost} 0 {edge} {edge} {per/2-gap-edge} {per})
-vp2h p2hs 0 pulse(0 {vboost} {per/2} {edge} {edge} {per/2-gap-edge} {per})
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
-rp1a p1as p1a 50
-rp1ab p1abs p1ab 50
-rp2a p2as p2a 50
-rp2ab p2abs p2ab 50
-rp1ah p1ahs p1ah 50
-rp2ah p2ahs p2ah 50
-rp1h p1hs p1h 50
-rp2h p2hs p2h 50
+* bias wiring
+cbn1 ibn1 0 200f
+cbp1 ibp1 0 200f
+cbn2 ibn2 0 200f
+cbp2 ibp2 0 200f
 
-* input: +FS for 4 periods (state 3.2 D), -FS for 2 (1.6 D), hold 8, -FS for 4 (-1.6 D), hold 8
-* steps fall in phi2, so each pin sample sees a settled current
-.param ts={tsettle+per-6n}
-.tran 20p {ts+27*per}
-iinp 0 inp pwl(0 0 {ts} 0 {ts+0.2n} 20u {ts+4*per} 20u {ts+4*per+0.2n} -20u {ts+6*per} -20u {ts+6*per+0.2n} 0
-+ {ts+14*per} 0 {ts+14*per+0.2n} -20u {ts+18*per} -20u {ts+18*per+0.2n} 0)
-iinn 0 inn pwl(0 0 {ts} 0 {ts+0.2n} -20u {ts+4*per} -20u {ts+4*per+0.2n} 20u {ts+6*per} 20u {ts+6*per+0.2n} 0
-+ {ts+14*per} 0 {ts+14*per+0.2n} 20u {ts+18*per} 20u {ts+18*per+0.2n} 0)
+* clock phases from the clock generator, 40.96 MHz clock through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 12.107n {per})
+rclk clk_src clk 50
+xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah unused_p1h unused_p2h clockgen
+
+* integrator1 input, steps in phi2 while the pins are dumped:
+* +FS for 4 periods (3.2 D), -FS for 1 (2.4 D), hold 8, -FS for 4 (-0.8 D), hold 8
+iinp 0 inp pwl(0 0 {t0+18n} 0 {t0+18.2n} 20u {t0+4*per+18n} 20u {t0+4*per+18.2n} -20u
++ {t0+5*per+18n} -20u {t0+5*per+18.2n} 0 {t0+13*per+18n} 0 {t0+13*per+18.2n} -20u
++ {t0+17*per+18n} -20u {t0+17*per+18.2n} 0)
+iinn inn 0 pwl(0 0 {t0+18n} 0 {t0+18.2n} 20u {t0+4*per+18n} 20u {t0+4*per+18.2n} -20u
++ {t0+5*per+18n} -20u {t0+5*per+18.2n} 0 {t0+13*per+18n} 0 {t0+13*per+18.2n} -20u
++ {t0+17*per+18n} -20u {t0+17*per+18.2n} 0)
 rsp inp 0 1meg
 csp inp 0 200f
 rsn inn 0 1meg
 csn inn 0 200f
 
-* dac common mode of D per side, no differential step
+* dac common mode of D per side
 idacp inp 0 25u
 idacn inn 0 25u
 
-xi1 vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
+xi1 vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator1
 
-* load: integrator2 with the dac's 12.5 uA common mode and a quantizer-like sink
-vmp op op2 0
-vmn on on2 0
-xi2 vdd vss on2 op2 q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
-id2p on2 0 12.5u
-id2n op2 0 12.5u
+* load: integrator2, crossed as in the modulator, with the dac's 12.5 uA common mode
+vmp op l2n 0
+vmn on l2p 0
+xi2 vdd vss l2p l2n q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
+id2p l2p 0 12.5u
+id2n l2n 0 12.5u
 vq2p q2p 0 0.7
 vq2n q2n 0 0.7
 
+* integrator2 input, steps in phi1 while its pins are dumped, the same pattern at 3.45 D
+* (10.75 uA a period)
+ixp 0 l2p pwl(0 0 {t0+6n} 0 {t0+6.2n} 10.75u {t0+4*per+6n} 10.75u {t0+4*per+6.2n} -10.75u
++ {t0+5*per+6n} -10.75u {t0+5*per+6.2n} 0 {t0+13*per+6n} 0 {t0+13*per+6.2n} -10.75u
++ {t0+17*per+6n} -10.75u {t0+17*per+6.2n} 0)
+ixn l2n 0 pwl(0 0 {t0+6n} 0 {t0+6.2n} 10.75u {t0+4*per+6n} 10.75u {t0+4*per+6.2n} -10.75u
++ {t0+5*per+6n} -10.75u {t0+5*per+6.2n} 0 {t0+13*per+6n} 0 {t0+13*per+6.2n} -10.75u
++ {t0+17*per+6n} -10.75u {t0+17*per+6.2n} 0)
+
+* takes back the copy of integrator1's ideal state (a quarter of it a side), so that
+* integrator2 integrates its own steps only
+icp l2p 0 pwl(0 0 {t0+per+6n} 0 {t0+per+6.2n} 5u {t0+2*per+6n} 5u {t0+2*per+6.2n} 10u
++ {t0+3*per+6n} 10u {t0+3*per+6.2n} 15u {t0+4*per+6n} 15u {t0+4*per+6.2n} 20u
++ {t0+5*per+6n} 20u {t0+5*per+6.2n} 15u {t0+14*per+6n} 15u {t0+14*per+6.2n} 10u
++ {t0+15*per+6n} 10u {t0+15*per+6.2n} 5u {t0+16*per+6n} 5u {t0+16*per+6.2n} 0
++ {t0+17*per+6n} 0 {t0+17*per+6.2n} -5u)
+icn 0 l2n pwl(0 0 {t0+per+6n} 0 {t0+per+6.2n} 5u {t0+2*per+6n} 5u {t0+2*per+6.2n} 10u
++ {t0+3*per+6n} 10u {t0+3*per+6.2n} 15u {t0+4*per+6n} 15u {t0+4*per+6.2n} 20u
++ {t0+5*per+6n} 20u {t0+5*per+6.2n} 15u {t0+14*per+6n} 15u {t0+14*per+6.2n} 10u
++ {t0+15*per+6n} 10u {t0+15*per+6.2n} 5u {t0+16*per+6n} 5u {t0+16*per+6.2n} 0
++ {t0+17*per+6n} 0 {t0+17*per+6.2n} -5u)
+
 .control
 set num_threads=1
-save i(vmp) i(vmn) @n.xi1.xmmap.nsg13_lv_nmos[vds] @n.xi1.xmmap.nsg13_lv_nmos[vdss] @n.xi1.xmmbp.nsg13_lv_nmos[vds] @n.xi1.xmmbp.nsg13_lv_nmos[vdss] @n.xi1.xmman.nsg13_lv_nmos[vds] @n.xi1.xmman.nsg13_lv_nmos[vdss] @n.xi1.xmmbn.nsg13_lv_nmos[vds] @n.xi1.xmmbn.nsg13_lv_nmos[vdss] @n.xi1.xmscp.nsg13_lv_nmos[vds] @n.xi1.xmscp.nsg13_lv_nmos[vdss] @n.xi1.xmscn.nsg13_lv_nmos[vds] @n.xi1.xmscn.nsg13_lv_nmos[vdss] @n.xi1.xmkp.nsg13_lv_nmos[vds] @n.xi1.xmkp.nsg13_lv_nmos[vdss] @n.xi1.xmkn.nsg13_lv_nmos[vds] @n.xi1.xmkn.nsg13_lv_nmos[vdss] @n.xi1.xmfp.nsg13_lv_pmos[vds] @n.xi1.xmfp.nsg13_lv_pmos[vdss] @n.xi1.xmfn.nsg13_lv_pmos[vds] @n.xi1.xmfn.nsg13_lv_pmos[vdss] @n.xi1.xmcp.nsg13_lv_pmos[vds] @n.xi1.xmcp.nsg13_lv_pmos[vdss] @n.xi1.xmcn.nsg13_lv_pmos[vds] @n.xi1.xmcn.nsg13_lv_pmos[vdss]
-run
+save i(vmp) i(vmn) i(vq2p) i(vq2n) v(p1ah) v(p2ah) v(p1) v(p2) v(inp) v(inn)
++ @n.xi1.xmmap.nsg13_lv_nmos[ids] @n.xi1.xmman.nsg13_lv_nmos[ids] @n.xi1.xmmbp.nsg13_lv_nmos[ids] @n.xi1.xmmbn.nsg13_lv_nmos[ids]
++ @n.xi2.xmmap.nsg13_lv_nmos[ids] @n.xi2.xmman.nsg13_lv_nmos[ids] @n.xi2.xmmbp.nsg13_lv_nmos[ids] @n.xi2.xmmbn.nsg13_lv_nmos[ids]
+foreach x xi1 xi2
+  foreach d xmmap xmman xmmbp xmmbn xmkp xmkn
+    save @n.{$x}.{$d}.nsg13_lv_nmos[vds] @n.{$x}.{$d}.nsg13_lv_nmos[vdss]
+  end
+  foreach d xmfp xmfn xmcp xmcn
+    save @n.{$x}.{$d}.nsg13_lv_pmos[vds] @n.{$x}.{$d}.nsg13_lv_pmos[vdss]
+  end
+end
+tran 0.2n 1125n 0 0.5n uic
 
-* state current of cell a: op sinks (J1 + s)/4, on sinks (J1 - s)/4
+* KLU can stop on a time step at slow_cold; run again with trapezoidal integration, as
+* the whole-modulator runs do
+let tend = time[length(time) - 1]
+if tend < 1.12e-6
+  echo "note: the transient stopped at $&tend s, rerun with method=trap"
+  reset
+  option method=trap
+  tran 0.2n 1125n 0 0.5n uic
+end
+
 let per = 24.414e-9
-let ts = 7*per - 6e-9
-let state = 2*(i(vmn) - i(vmp))
-let t1 = ts + 6*per + 5.5e-9
-let t2 = ts + 14*per + 5.5e-9
-let t3 = ts + 18*per + 5.5e-9
-let t4 = ts + 26*per + 5.5e-9
-meas tran s1 find state at=$&t1
-meas tran s2 find state at=$&t2
-meas tran s3 find state at=$&t3
-meas tran s4 find state at=$&t4
+let t0 = 0.5e-9 + 20*per
+
+* integrator1: state of cell a, read in phi2 while it holds
+let state1 = (@n.xi1.xmmap.nsg13_lv_nmos[ids] - @n.xi1.xmman.nsg13_lv_nmos[ids])/2
+let ta = t0 + 5*per + 16e-9
+let tb = t0 + 13*per + 16e-9
+let tc = t0 + 17*per + 16e-9
+let td = t0 + 25*per + 16e-9
+meas tran s1 find state1 at=$&ta
+meas tran s2 find state1 at=$&tb
+meas tran s3 find state1 at=$&tc
+meas tran s4 find state1 at=$&td
 let a1 = ((s2 - s4)/(s1 - s3))^(1/8)
 let leak = 100*abs(1 - a1)
 echo "leak_pct = $&leak"
+let tp = t0 + 4*per + 16e-9
+meas tran peak1 find state1 at=$&tp
+let peak1 = 1e6*peak1
+echo "peak_int1_ua = $&peak1"
 
-* headroom at the 0 dBFS peak: a_p tracks 180 uA at the end of phi1, b_n in phi2
-let th1 = ts + 4*per - 12.5e-9
-let th2 = ts + 4*per - 0.6e-9
-let worst = 1
-let margin = abs(@n.xi1.xmmap.nsg13_lv_nmos[vds]) - @n.xi1.xmmap.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
+* integrator2: state of cell a, read in phi1 while it holds
+let state2 = (@n.xi2.xmmap.nsg13_lv_nmos[ids] - @n.xi2.xmman.nsg13_lv_nmos[ids])/2
+let ta = t0 + 5*per + 8e-9
+let tb = t0 + 13*per + 8e-9
+let tc = t0 + 17*per + 8e-9
+let td = t0 + 25*per + 8e-9
+meas tran r1 find state2 at=$&ta
+meas tran r2 find state2 at=$&tb
+meas tran r3 find state2 at=$&tc
+meas tran r4 find state2 at=$&td
+let a2 = ((r2 - r4)/(r1 - r3))^(1/8)
+let leak2 = 100*abs(1 - a2)
+echo "leak_int2_pct = $&leak2"
+let tp = t0 + 4*per + 8e-9
+meas tran peak2 find state2 at=$&tp
+let peak2 = 1e6*peak2
+echo "peak_int2_ua = $&peak2"
+
+* mean cell current over both holds, whole periods
+let tf = t0 + 6*per
+let tg = t0 + 13*per
+let mean1 = (@n.xi1.xmmap.nsg13_lv_nmos[ids] + @n.xi1.xmman.nsg13_lv_nmos[ids] + @n.xi1.xmmbp.nsg13_lv_nmos[ids] + @n.xi1.xmmbn.nsg13_lv_nmos[ids])/4
+let mean2 = (@n.xi2.xmmap.nsg13_lv_nmos[ids] + @n.xi2.xmman.nsg13_lv_nmos[ids] + @n.xi2.xmmbp.nsg13_lv_nmos[ids] + @n.xi2.xmmbn.nsg13_lv_nmos[ids])/4
+meas tran j1 avg mean1 from=$&tf to=$&tg
+meas tran j2 avg mean2 from=$&tf to=$&tg
+let j1 = 100*j1/100e-6
+let j2 = 100*j2/50e-6
+echo "cell_current_int1_pct = $&j1"
+echo "cell_current_int2_pct = $&j2"
+
+* headroom: least vds - vdsat over the fold and sink stacks near the end of each phase,
+* while a cell tracks the peak state on one side and the low-side state on the other;
+* integrator1 peaks in period 4, integrator2 from phi2 of period 3 to phi1 of period 4
+let worst1 = 1
+let worst2 = 1
+let count = 0
+foreach k 1 2
+  if $k = 1
+    let tw1 = t0 + 4*per + 10.5e-9
+    let tw2 = t0 + 4*per + 22.5e-9
+  else
+    let tw1 = t0 + 3*per + 22.5e-9
+    let tw2 = t0 + 4*per + 10.5e-9
+  end
+  let tw3 = tw1 + 1.8e-9
+  let tw4 = tw2 + 1.8e-9
+  let worst = 1
+  foreach d xmmap xmman xmmbp xmmbn xmkp xmkn
+    let margin = @n.xi{$k}.{$d}.nsg13_lv_nmos[vds] - @n.xi{$k}.{$d}.nsg13_lv_nmos[vdss]
+    meas tran m min margin from=$&tw1 to=$&tw3
+    meas tran m2 min margin from=$&tw2 to=$&tw4
+    let count = count + 1
+    if m < worst
+      let worst = m
+    end
+    if m2 < worst
+      let worst = m2
+    end
+  end
+  foreach d xmfp xmfn xmcp xmcn
+    let margin = abs(@n.xi{$k}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xi{$k}.{$d}.nsg13_lv_pmos[vdss])
+    meas tran m min margin from=$&tw1 to=$&tw3
+    meas tran m2 min margin from=$&tw2 to=$&tw4
+    let count = count + 1
+    if m < worst
+      let worst = m
+    end
+    if m2 < worst
+      let worst = m2
+    end
+  end
+  if $k = 1
+    let worst1 = worst
+  else
+    let worst2 = worst
+  end
 end
-if m2 < worst
-  let worst = m2
+if count < 20
+  echo "error: headroom read on $&count devices of 20"
+  quit 1
 end
-let margin = abs(@n.xi1.xmmbp.nsg13_lv_nmos[vds]) - @n.xi1.xmmbp.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmman.nsg13_lv_nmos[vds]) - @n.xi1.xmman.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmmbn.nsg13_lv_nmos[vds]) - @n.xi1.xmmbn.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmscp.nsg13_lv_nmos[vds]) - @n.xi1.xmscp.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmscn.nsg13_lv_nmos[vds]) - @n.xi1.xmscn.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmkp.nsg13_lv_nmos[vds]) - @n.xi1.xmkp.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmkn.nsg13_lv_nmos[vds]) - @n.xi1.xmkn.nsg13_lv_nmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmfp.nsg13_lv_pmos[vds]) - @n.xi1.xmfp.nsg13_lv_pmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmfn.nsg13_lv_pmos[vds]) - @n.xi1.xmfn.nsg13_lv_pmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmcp.nsg13_lv_pmos[vds]) - @n.xi1.xmcp.nsg13_lv_pmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let margin = abs(@n.xi1.xmcn.nsg13_lv_pmos[vds]) - @n.xi1.xmcn.nsg13_lv_pmos[vdss]
-meas tran m1 find margin at=$&th1
-meas tran m2 find margin at=$&th2
-if m1 < worst
-  let worst = m1
-end
-if m2 < worst
-  let worst = m2
-end
-let headroom = 1000*worst
-echo "headroom_mv = $&headroom"
+let worst1 = 1000*worst1
+let worst2 = 1000*worst2
+echo "headroom_mv = $&worst1"
+echo "headroom_int2_mv = $&worst2"
 .endc
 .end

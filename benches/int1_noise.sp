@@ -25,8 +25,6 @@ vp2a p2as 0 0
 vp2ab p2abs 0 {vdd}
 vp1ah p1ahs 0 {vboost}
 vp2ah p2ahs 0 0
-vp1h p1hs 0 {vboost}
-vp2h p2hs 0 0
 rp1 p1s p1 50
 rp1b p1bs p1b 50
 rp2 p2s p2 50
@@ -37,8 +35,6 @@ rp2a p2as p2a 50
 rp2ab p2abs p2ab 50
 rp1ah p1ahs p1ah 50
 rp2ah p2ahs p2ah 50
-rp1h p1hs p1h 50
-rp2h p2hs p2h 50
 
 * input pins through the 1 Mohm, 200 fF source, dac common mode of D per side
 iinp 0 inp dc 0 ac 1
@@ -49,10 +45,17 @@ csn inn 0 200f
 idacp inp 0 25u
 idacn inn 0 25u
 
-xi1 vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
+xi1 vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator1
+
+* cell b holds state zero: its gate follows cell a's at DC through 1 H, open at the
+* frequencies that count
+eholdp holdp 0 xi1.gate_a_p 0 1
+lholdp holdp xi1.gate_b_p 1
+eholdn holdn 0 xi1.gate_a_n 0 1
+lholdn holdn xi1.gate_b_n 1
 
 * load: integrator2 with the dac's 12.5 uA common mode and a quantizer-like sink
-xi2 vdd vss on op q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
+xi2 vdd vss on op q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
 id2p on 0 12.5u
 id2n op 0 12.5u
 vq2p q2p 0 0.7
@@ -92,7 +95,7 @@ foreach d xmfp.nsg13_lv_pmos xmfn.nsg13_lv_pmos
   let fold = fold + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 let sink = 0
-foreach d xmkp.nsg13_lv_nmos xmkn.nsg13_lv_nmos xmscp.nsg13_lv_nmos xmscn.nsg13_lv_nmos
+foreach d xmkp.nsg13_lv_nmos xmkn.nsg13_lv_nmos
   let sink = sink + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 let memory = 0
@@ -100,7 +103,10 @@ foreach d xmmap.nsg13_lv_nmos xmmbp.nsg13_lv_nmos xmman.nsg13_lv_nmos xmmbn.nsg1
   let memory = memory + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 let other = 0
-foreach d xmcp.nsg13_lv_pmos xmcn.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmpcn.nsg13_lv_pmos xsap.nsg13_lv_nmos xsan.nsg13_lv_nmos xsbp.nsg13_lv_nmos xsbn.nsg13_lv_nmos xsip.nsg13_lv_nmos xsin.nsg13_lv_nmos xmep.nsg13_lv_nmos xmen.nsg13_lv_nmos xmed.nsg13_lv_pmos xmem.nsg13_lv_pmos xmer.nsg13_lv_nmos xmrc.nsg13_lv_pmos xmrk.nsg13_lv_nmos xmsd.nsg13_lv_nmos xrs.nr1 xrr.nr1
+foreach d xmcp.nsg13_lv_pmos xmcn.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmpcn.nsg13_lv_pmos xsip.nsg13_lv_pmos xsin.nsg13_lv_pmos xsdp.nsg13_lv_pmos xsdn.nsg13_lv_pmos xmdfp.nsg13_lv_pmos xmdfn.nsg13_lv_pmos xmdcp.nsg13_lv_pmos xmdcn.nsg13_lv_pmos xmed.nsg13_lv_pmos xmem.nsg13_lv_pmos xmrd.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmnp.nsg13_lv_pmos
+  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+foreach d xmxp.nsg13_lv_nmos xmxn.nsg13_lv_nmos xsap.nsg13_lv_nmos xsan.nsg13_lv_nmos xsbp.nsg13_lv_nmos xsbn.nsg13_lv_nmos xdap.nsg13_lv_nmos xdan.nsg13_lv_nmos xdbp.nsg13_lv_nmos xdbn.nsg13_lv_nmos xmep.nsg13_lv_nmos xmen.nsg13_lv_nmos xmes.nsg13_lv_nmos xmer.nsg13_lv_nmos xmrk.nsg13_lv_nmos xmbn.nsg13_lv_nmos xmnd.nsg13_lv_nmos xmdsp.nsg13_lv_nmos xmdsn.nsg13_lv_nmos xmdp.nsg13_lv_nmos xmdn.nsg13_lv_nmos xmop.nsg13_lv_nmos xmon.nsg13_lv_nmos xmocp.nsg13_lv_nmos xmocn.nsg13_lv_nmos
   let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 

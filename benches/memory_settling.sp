@@ -100,16 +100,16 @@ idacrp inrp 0 25u
 idacrn inrn 0 25u
 
 * cell under test and its integrator2 load
-xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
-xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
+xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator1
+xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
 idlp on 0 12.5u
 idln op 0 12.5u
 vlp l2p 0 0.7
 vln l2n 0 0.7
 
 * reference copy and its load
-xref vdd vss inrp inrn orp orn ibn3 ibp3 q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h integrator1
-xrload vdd vss orn orp lr2p lr2n ibn4 ibp4 q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h integrator2
+xref vdd vss inrp inrn orp orn ibn3 ibp3 q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator1
+xrload vdd vss orn orp lr2p lr2n ibn4 ibp4 q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator2
 idrlp orn 0 12.5u
 idrln orp 0 12.5u
 vlrp lr2p 0 0.7
