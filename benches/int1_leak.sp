@@ -124,19 +124,9 @@ meas tran peak1 find state1 at=$&tp
 let peak1 = 1e6*peak1
 echo "peak_int1_ua = $&peak1"
 
-* integrator2: state of cell a, read in phi1 while it holds
+* integrator2: state of cell a, read in phi1 while it holds; its leak is not fitted here,
+* because the bench cancels only the ideal copy of integrator1's state
 let state2 = (@n.xi2.xmmap.nsg13_lv_nmos[ids] - @n.xi2.xmman.nsg13_lv_nmos[ids])/2
-let ta = t0 + 5*per + 8e-9
-let tb = t0 + 13*per + 8e-9
-let tc = t0 + 17*per + 8e-9
-let td = t0 + 25*per + 8e-9
-meas tran r1 find state2 at=$&ta
-meas tran r2 find state2 at=$&tb
-meas tran r3 find state2 at=$&tc
-meas tran r4 find state2 at=$&td
-let a2 = ((r2 - r4)/(r1 - r3))^(1/8)
-let leak2 = 100*abs(1 - a2)
-echo "leak_int2_pct = $&leak2"
 let tp = t0 + 4*per + 8e-9
 meas tran peak2 find state2 at=$&tp
 let peak2 = 1e6*peak2

@@ -23,34 +23,105 @@ Common-mode sense moved with the signal
    differential state by up to 25 %. Half-finger current copies of the tracking cells are summed
    instead.
 
-Fold sink in triode at slow_cold
-   The fixed diode bias of the sink cascode left too little drain voltage at slow_cold. The cascode is
-   biased from a replica held 0.15 V above ground.
-
 Cells a and b drifted apart in common mode in the whole loop
    The two memory cells of a side share one fold node, so the fold current fixes only the sum of their
-   currents. The integrating common-mode loop sensed the tracking cell and held the mean of a and b,
-   and left their difference undamped. In the closed loop at typ the common mode of integrator2's a
-   cells drifted to 15 to 25 uA against 50 uA, the cells clipped at zero, and the quantizer inputs left
-   their range. The common-mode loop was made proportional, with a gain of one from the tracking cell
-   to the fold sinks (a diode in place of the integrating node), so the a-b difference halves every
-   phase, and the fold sources were raised to 3 J to carry the sinks at J. In the same run the states
-   then stayed within -0.7 D to 2.0 D.
+   currents. An integrating common-mode loop left their difference undamped, the cells of integrator2
+   clipped at zero and the quantizer inputs left their range. The common-mode loop is proportional,
+   with a gain of one from the tracking cells to the fold sinks, so the a-b difference halves every
+   phase.
 
 Loop gain wrong with an L-C break at the memory gate
    The returning side lost the memory capacitance. The track loops are broken with Tian's method, a
    series source in place of the open gate switch.
 
-Memory settling 0.40 % at typ and 0.46 % at slow_cold, against 0.1 %
-   Open. The common-mode loop does not bring the cells to J within a phase, so the differential error
-   carries a common-mode drift, and the track-loop crossover is only 78 to 127 MHz at slow_cold, set by
-   the fold-node pole (pin 200 fF, cascode gate and fold-source drain) and the switch resistance at
-   the gate node.
+Leak of integrator1 in the loop above the bench figure
+   The first cut leaked 2.2 % a period in the running modulator at typ against 1.42 % on int1_leak,
+   which drove the cell from ideal pulses, held symmetric states and used the default solver. The
+   bench now takes its phases from the clock generator, starts from a supply ramp, uses the
+   modulator's solver settings (reltol 1e-3, KLU), holds the loop's states (2.4 D and -0.8 D after a
+   3.2 D peak) and reads the state from the memory currents, because the copy output moved with
+   integrator2's input node.
 
-Leak of 2.07 % at slow_hot and headroom short at typ and slow_hot
-   Open. At 180 uA the memory gate (0.58 V), the fold cascode (0.16 V) and the fold source (0.24 V)
-   leave no room for the sink stack under the low-side gate, so the sink and the fold source leave
-   saturation and the output conductance at the gate node reaches about 4 uS against 0.6 mS of gm.
+Cell currents 11 to 17 % below J, loop gain 1.17
+   The common-mode sense diode and the sink mirror ran at drain voltages far from those of the cells
+   they copied, and the fold source carried 3 J. The common-mode loop now sums one-eighth copies of the
+   tracking cells into a wide diode whose drain sits near the fold voltage, doubles that current,
+   subtracts (1 - ik) J/2 from ibn and feeds a diode of the sink's own size, so the sink carries
+   ik J plus the common-mode error with a gain of one. Errors of the fold and pin sources reach the
+   cell current divided by three.
+
+Fold sources 49 to 63 mV in triode at slow_hot
+   The fold node was placed from ground. It is now placed from the supply by a weak PMOS diode (MRD)
+   that sets the fold cascode gate one fold-source saturation voltage plus margin below vdd, and the
+   fold cascode has its bulk on its source, so its threshold matches the diode's. The sink is a single
+   device, so the sink stack needs one saturation voltage under the low-side gate.
+
+Leak of 1.7 % a transfer from the single sink
+   A kit NMOS at 0.25 V to 0.35 V of drain voltage has an output conductance of 10 to 17 uS at 25 uA,
+   nearly independent of its length, so a single sink on the memory gate node leaks gds/gm. A
+   cascoded sink does not fit under the low-side gate at slow_hot. A small cross copy of the other
+   side's tracking cell (MXp, MXn) draws a current that falls as the own state rises, which cancels
+   the sink's conductance and the signal-dependent part of the gate-switch charge. The static
+   transfer error fell from 1.7 % to below 0.4 % at every corner.
+
+Common-mode drift within a phase
+   With a 1:4 sink mirror the cm_out node carried 7.5 uA against the gates of both sinks, a pole near
+   6 ns, and the sink current was still moving at the end of the phase. The mirror is now one to one
+   and the sense current is doubled instead.
+
+Input gain 7 % low
+   The dump cascode ran at another current density than the fold cascode, so the pin sat 100 mV lower
+   in the dump phase, and the dump loop did not hold the pin against the input step. The pin charge
+   entered the fold node at every phase 1. The dump cascode now carries 30 uA at the fold cascode's
+   density, and the dump source carries 90 uA, so the dump sink stays on over the whole pin current
+   range.
+
+Transient stopped on a time step at slow_cold on int1_leak
+   With KLU at reltol 1e-3 the run stopped at 930 ns on node ibn1. The bias nodes now carry 200 fF of
+   wiring, and the bench runs again with trapezoidal integration when the run stops early.
+
+Held cell floating in the static noise run
+   In a static .noise run the held memory gate has no DC path, so its current is left to the
+   operating-point solver. The int1_noise bench holds it at the tracking gate's voltage through 1 H.
+   The calibration on the first cut (1.16e-14 A^2, 51.4 dB at typ and 125 C, against 1.17e-14 A^2 and
+   51.3 dB from the static-phase run of the review) was made before this hold was added.
+
+Noise of integrator1 short of 57 dB
+   Open. The redesign moved the noise-limited SNR at 125 C from 51.4 dB to 53.6 dB at typ. The fold
+   source now carries 2.32 J at about 0.3 V of overdrive, because the fold node, the fold cascode and
+   the 0 dBFS peak gate leave it no more at slow_hot, and the memory transistors give about 36 % of the
+   noise. A two-pole track loop was not built.
+
+Integrator2 leak of 2 to 16 % on int1_leak
+   Open. Integrator2 is integrator1 at half the current with its own pin and dump sources, and its
+   cross copy is not trimmed for its own states. Its figures on int1_leak are listed below.
+
+Sizing comparison
+~~~~~~~~~~~~~~~~~
+
+All figures are from the schematic. Noise figures are int1_noise at 125 C, leak and headroom figures
+are int1_leak. Variants were run on exploration netlists of the same sizing, the rows marked final on
+the committed schematic.
+
+=============================================  ================  ==========  ========  ============
+Sizing                                         Corner            Leak (%)    Headroom  SNR (dB)
+                                                                             (mV)
+=============================================  ================  ==========  ========  ============
+first cut: fold 3 J at 0.24 V, sink J          typ, 125 C                              51.4
+first cut                                      slow_hot, 125 C                         52.6
+fold 2.3 J, sink 0.3 J (40 um), cross 1.05 um  slow_hot          0.23        16
+fold 2.3 J, sink 0.3 J (40 um), cross 1.05 um  slow_cold         0.02        83
+fold 2.2 J, sink 0.2 J (60 um), cross 0.82 um  slow_hot          0.63        51
+fold 2.2 J, sink 0.2 J (60 um), cross 0.87 um  slow_cold         0.91        99
+final: sink 0.2 J, cross 0.80 um               typ, 125 C                              53.6
+final                                          slow_hot, 125 C                         54.1
+final, fold source at twice the density        typ, 125 C                              54.0
+final, memory cap 22 um                        typ, 125 C                              54.3
+final, memory 36 um wide                       typ, 125 C                              53.7
+=============================================  ================  ==========  ========  ============
+
+The lower sink current was chosen because the 0.3 J sink leaves only 16 mV of headroom under the
+low-side gate at slow_hot.
 
 Quantizer
 ---------

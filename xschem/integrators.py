@@ -24,7 +24,7 @@ BASE = dict(
 )
 CELLS = {
     "integrator1": dict(BASE),
-    "integrator2": dict(BASE, k=0.5, npc=7.5, ndf=14),
+    "integrator2": dict(BASE, k=0.5, nfx=0.2, npc=7.5, ndf=14),
 }
 PORTS = "vdd vss inp inn op on ibn ibp p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah".split()
 
