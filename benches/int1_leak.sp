@@ -18,10 +18,10 @@ ibp2 ibp2 0 10u
 rbp2 ibp2 0 100meg
 
 * bias wiring
-cbn1 ibn1 0 200f
-cbp1 ibp1 0 200f
-cbn2 ibn2 0 200f
-cbp2 ibp2 0 200f
+cbn1 ibn1 0 1p
+cbp1 ibp1 0 1p
+cbn2 ibn2 0 1p
+cbp2 ibp2 0 1p
 
 * clock phases from the clock generator, 40.96 MHz clock through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 12.107n {per})
@@ -93,15 +93,6 @@ foreach x xi1 xi2
 end
 tran 0.2n 1125n 0 0.5n uic
 
-* KLU can stop on a time step at slow_cold; run again with trapezoidal integration, as
-* the whole-modulator runs do
-let tend = time[length(time) - 1]
-if tend < 1.12e-6
-  echo "note: the transient stopped at $&tend s, rerun with method=trap"
-  reset
-  option method=trap
-  tran 0.2n 1125n 0 0.5n uic
-end
 
 let per = 24.414e-9
 let t0 = 0.5e-9 + 20*per

@@ -23,6 +23,10 @@ Common-mode sense moved with the signal
    differential state by up to 25 %. Half-finger current copies of the tracking cells are summed
    instead.
 
+Fold sink in triode at slow_cold
+   The fixed diode bias of the sink cascode left too little drain voltage at slow_cold. The cascode was
+   then biased from a replica held 0.15 V above ground. The redesign below has no sink cascode.
+
 Cells a and b drifted apart in common mode in the whole loop
    The two memory cells of a side share one fold node, so the fold current fixes only the sum of their
    currents. An integrating common-mode loop left their difference undamped, the cells of integrator2
@@ -50,8 +54,9 @@ Cell currents 11 to 17 % below J, loop gain 1.17
    ik J plus the common-mode error with a gain of one. Errors of the fold and pin sources reach the
    cell current divided by three.
 
-Fold sources 49 to 63 mV in triode at slow_hot
-   The fold node was placed from ground. It is now placed from the supply by a weak PMOS diode (MRD)
+Fold sources 49 to 63 mV in triode at slow_hot, leak 2.07 % to 4.8 % there
+   At 180 uA the memory gate, the fold cascode and the fold source of the first cut left no room for
+   the sink stack, and the fold node was placed from ground. It is now placed from the supply by a weak PMOS diode (MRD)
    that sets the fold cascode gate one fold-source saturation voltage plus margin below vdd, and the
    fold cascode has its bulk on its source, so its threshold matches the diode's. The sink is a single
    device, so the sink stack needs one saturation voltage under the low-side gate.
