@@ -97,16 +97,26 @@ Noise of integrator1 short of 57 dB
    the 0 dBFS peak gate leave it no more at slow_hot, and the memory transistors give about 36 % of the
    noise. A two-pole track loop was not built.
 
-Integrator2 leak of 2 to 16 % on int1_leak
-   Open. Integrator2 is integrator1 at half the current with its own pin and dump sources, and its
-   cross copy is not trimmed for its own states. Its figures on int1_leak are listed below.
+Memory settling 0.47 % at slow_cold against 0.1 %
+   Open. The first cut read 0.46 %. The wider memory (48 um) and its 0.54 pF capacitor were chosen for
+   noise and leak, and the track loop settles with a slow tail at slow_cold. The bench still drives
+   the cell from pulse sources.
+
+Integrator2 headroom 48 mV at slow_hot
+   Open. Integrator2 is integrator1 at half the current, with its own pin common-mode source
+   (37.5 uA, for integrator1's copy and the dac), a 70 uA dump source and its fold source trimmed by
+   5 uA. On int1_leak its state reaches 36 to 39 uA of the 43 uA that 3.45 D needs, and the least
+   margin at slow_hot is 48 mV. Its leak is not fitted, because the bench cancels only the ideal copy
+   of integrator1's state.
 
 Sizing comparison
 ~~~~~~~~~~~~~~~~~
 
 All figures are from the schematic. Noise figures are int1_noise at 125 C, leak and headroom figures
 are int1_leak. Variants were run on exploration netlists of the same sizing, the rows marked final on
-the committed schematic.
+the committed schematic. The leak variants ran with an integrator2 load whose phases were not yet
+swapped, so they compare sizings rather than give final figures. The slow_cold noise figure equals the slow_hot one, because both run at
+125 C.
 
 =============================================  ================  ==========  ========  ============
 Sizing                                         Corner            Leak (%)    Headroom  SNR (dB)
@@ -118,11 +128,12 @@ fold 2.3 J, sink 0.3 J (40 um), cross 1.05 um  slow_hot          0.23        16
 fold 2.3 J, sink 0.3 J (40 um), cross 1.05 um  slow_cold         0.02        83
 fold 2.2 J, sink 0.2 J (60 um), cross 0.82 um  slow_hot          0.63        51
 fold 2.2 J, sink 0.2 J (60 um), cross 0.87 um  slow_cold         0.91        99
-final: sink 0.2 J, cross 0.80 um               typ, 125 C                              53.6
-final                                          slow_hot, 125 C                         54.1
-final, fold source at twice the density        typ, 125 C                              54.0
-final, memory cap 22 um                        typ, 125 C                              54.3
-final, memory 36 um wide                       typ, 125 C                              53.7
+fold 2.2 J, sink 0.2 J (60 um), cross 0.80 um  typ, 125 C                              53.6
+final: cross 0.86 um                           slow_hot          0.79        60        54.1
+final                                          slow_cold         0.85        99
+cross 0.80 um, fold source 2 um per 10 uA      typ, 125 C                              54.0
+cross 0.80 um, memory cap 22 um                typ, 125 C                              54.3
+cross 0.80 um, memory 36 um wide               typ, 125 C                              53.7
 =============================================  ================  ==========  ========  ============
 
 The lower sink current was chosen because the 0.3 J sink leaves only 16 mV of headroom under the
