@@ -46,10 +46,10 @@ rmsbr msb msbr 50
 * cell under test
 ireference vdd iref 10u
 xbias vdd vss iref ibn1 ibp1 ibn2 ibp2 ibnq ibpq ibnd bias
-xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h clockgen
+xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah clockgen
 xdac vdd vss msbd ibnd inp inn l1p l1n dac
-xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator1
-xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h integrator2
+xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator1
+xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
 vl1p l1p on 0
 vl1n l1n op 0
 vlp l2p 0 0.7
@@ -60,10 +60,10 @@ vqbn ibnq 0 0.6
 * reference copy
 ireferencer vdd irefr 10u
 xbiasr vdd vss irefr ibn1r ibp1r ibn2r ibp2r ibnqr ibpqr ibndr bias
-xclockr vdd vss clkr q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h clockgen
+xclockr vdd vss clkr q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah clockgen
 xdacr vdd vss msbr ibndr inrp inrn l1rp l1rn dac
-xref vdd vss inrp inrn orp orn ibn1r ibp1r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h integrator1
-xrload vdd vss orn orp lr2p lr2n ibn2r ibp2r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h integrator2
+xref vdd vss inrp inrn orp orn ibn1r ibp1r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator1
+xrload vdd vss orn orp lr2p lr2n ibn2r ibp2r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator2
 vl1rp l1rp orn 0
 vl1rn l1rn orp 0
 vlrp lr2p 0 0.7
