@@ -34,20 +34,21 @@ cphase2ab p2ab 0 43f
 cphase1ah p1ah 0 45f
 cphase2ah p2ah 0 45f
 
-* integrator2 output copy, 25 uA a side, with its half of the difference current switched at the rise of clk
-* (phi2 starts, integrator2 tracks). Seven periods at +1 % of an lsb for the kickback, then
-* +3 lsb, -1 %, -3 lsb, +1 %, twice, so each small decision follows a large step the other way.
+* integrator2 output copy, 25 uA a side. Its half of the difference current steps 16 ns into
+* each period, after p2ah has opened integrator2's cell at every corner. It holds +1 % of an lsb
+* for twenty periods, while the boosted rail of the clock generator settles, then follows
+* +3 lsb, -1 %, -3 lsb, +1 %, twice, so each small decision comes after a large step the other way.
 icommonp qp 0 25u
 icommonn qn 0 25u
 isignal qp qn pwl(0 {0.01*lsb}
-+ {7*period+12.8n} {0.01*lsb} {7*period+13.0n} {3*lsb}
-+ {8*period+12.8n} {3*lsb} {8*period+13.0n} {-0.01*lsb}
-+ {9*period+12.8n} {-0.01*lsb} {9*period+13.0n} {-3*lsb}
-+ {10*period+12.8n} {-3*lsb} {10*period+13.0n} {0.01*lsb}
-+ {11*period+12.8n} {0.01*lsb} {11*period+13.0n} {3*lsb}
-+ {12*period+12.8n} {3*lsb} {12*period+13.0n} {-0.01*lsb}
-+ {13*period+12.8n} {-0.01*lsb} {13*period+13.0n} {-3*lsb}
-+ {14*period+12.8n} {-3*lsb} {14*period+13.0n} {0.01*lsb})
++ {20*period+16.0n} {0.01*lsb} {20*period+16.2n} {3*lsb}
++ {21*period+16.0n} {3*lsb} {21*period+16.2n} {-0.01*lsb}
++ {22*period+16.0n} {-0.01*lsb} {22*period+16.2n} {-3*lsb}
++ {23*period+16.0n} {-3*lsb} {23*period+16.2n} {0.01*lsb}
++ {24*period+16.0n} {0.01*lsb} {24*period+16.2n} {3*lsb}
++ {25*period+16.0n} {3*lsb} {25*period+16.2n} {-0.01*lsb}
++ {26*period+16.0n} {-0.01*lsb} {26*period+16.2n} {-3*lsb}
++ {27*period+16.0n} {-3*lsb} {27*period+16.2n} {0.01*lsb})
 rsourcep qp 0 5meg
 rsourcen qn 0 5meg
 csourcep qp 0 50f
@@ -66,8 +67,8 @@ cload6 therm6 0 10f
 
 .control
 set num_threads=1
-save vdd p1 p2ah therm3 xquantizer.cmp3p xquantizer.cmp3n xquantizer.xcomp3.setb xquantizer.xcomp3.resetb i(vsupply)
-tran 50p 390.7n
+save vdd p1 p1b p2ah therm3 xquantizer.cmp3p xquantizer.cmp3n xquantizer.xcomp3.setb xquantizer.xcomp3.resetb i(vsupply)
+tran 50p 708n
 
 let period = 24.414n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -82,8 +83,9 @@ let drifts = vector(4)
 let swings = vector(4)
 let k = 0
 while k < 4
-  let start = (9 + 2*k) * period
+  let start = (22 + 2*k) * period
   meas tran fall_p1 when v(p1)=$&half td=$&start fall=1
+  meas tran rise_p1b when v(p1b)=$&half td=$&start rise=1
   meas tran rise_p2ah when v(p2ah)=$&half td=$&start rise=1
   let odd = k - 2 * floor(k / 2)
   if odd = 0
@@ -95,9 +97,9 @@ while k < 4
   let decisions[k] = decided - fall_p1
   let margins[k] = rise_p2ah - latched
 
-  * comparison voltage and its slope over the last nanosecond before phi1 falls, clear of the kickback
-  let before = fall_p1 - 1.5n
-  let at = fall_p1 - 0.5n
+  * comparison voltage and its slope over the last nanosecond before p1b fires the latch
+  let before = rise_p1b - 1.5n
+  let at = rise_p1b - 0.5n
   meas tran diff_before find vdiff at=$&before
   meas tran diff_at find vdiff at=$&at
   let swings[k] = diff_at
@@ -113,10 +115,10 @@ let per_lsb = (swings[1] + swings[3] - swings[0] - swings[2]) / 2 / 0.02
 let drift_pct_per_ns = 100 * vecmax(abs(drifts)) / per_lsb
 print per_lsb drift_pct_per_ns
 
-* kickback while the input holds still, periods 5 and 6
-let from = 5 * period
-let to = 6 * period + 13n
-let at_ref = 6 * period + 12n
+* kickback while the input holds still, periods 18 and 19
+let from = 18 * period
+let to = 19 * period + 15n
+let at_ref = 19 * period + 12n
 meas tran diff_ref find vdiff at=$&at_ref
 meas tran diff_max max vdiff from=$&from to=$&to
 meas tran diff_min min vdiff from=$&from to=$&to
@@ -127,8 +129,8 @@ let kickback_pct = 100 * vecmax(both) / per_lsb
 print kickback_pct
 
 * quantizer supply power over two periods of steady input
-let from = 4 * period
-let to = 6 * period
+let from = 17 * period
+let to = 19 * period
 meas tran supply_avg avg i(vsupply) from=$&from to=$&to
 let quantizer_power_mw = -1e3 * supply_avg * v(vdd)[length(v(vdd)) - 1]
 print quantizer_power_mw

@@ -9,8 +9,8 @@ T {sink cascode gate, one vgs above ibn} -400 -510 0 0 0.3 0.3 {}
 T {follower cascode gate, puts qp and qn at the comparison common mode} -400 -480 0 0 0.3 0.3 {}
 T {flipped follower at qp} -400 -450 0 0 0.3 0.3 {}
 T {flipped follower at qn} -400 -420 0 0 0.3 0.3 {}
-T {state copies at 2/5} -400 -390 0 0 0.3 0.3 {}
-T {threshold sinks, 1.25 uA units} -400 -360 0 0 0.3 0.3 {}
+T {state copies at 1/3} -400 -390 0 0 0.3 0.3 {}
+T {threshold sinks, 1.042 uA units} -400 -360 0 0 0.3 0.3 {}
 T {comparison node loads to the common-mode level} -400 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -250 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -230 0 0 {name=p1 lab=vss}
@@ -33,14 +33,14 @@ C {iopin.sym} -400 90 0 0 {name=p17 lab=cmp5p}
 C {iopin.sym} -400 110 0 0 {name=p18 lab=cmp5n}
 C {iopin.sym} -400 130 0 0 {name=p19 lab=cmp6p}
 C {iopin.sym} -400 150 0 0 {name=p20 lab=cmp6n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=12u w=1.2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {diode for ibn, eight threshold units, long for matching} 40 40 0 0 0.15 0.15 {}
+T {diode for ibn, eight 1.2 um units, so a 1 um sink unit carries 1.042 uA, long for matching} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 0 0 {name=MBP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
@@ -81,9 +81,9 @@ C {lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 20 250 0 1 {name=l22 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 20 220 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {replica of one cascode unit} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=MKR l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=MKR l=12u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
 C {lab_pin.sym} 400 190 0 1 {name=l24 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 360 220 0 0 {name=l25 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 400 250 0 1 {name=l26 sig_type=std_logic lab=vss}
@@ -121,14 +121,14 @@ C {lab_pin.sym} -20 440 0 0 {name=l41 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 410 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 440 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {1.875 uA, so the input device keeps a 3.1 uA bleed when integrator2 clips at zero} 40 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 440 0 0 {name=M0P l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 440 0 0 {name=M0P l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {lab_pin.sym} 400 470 0 1 {name=l44 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 360 440 0 0 {name=l45 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 400 410 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 440 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {input device, five 2 um units, copies take 2/5; wide for a low overdrive so the cascode keeps its drain room} 420 480 0 0 0.15 0.15 {}
+T {input device, six 2 um units, copies take 1/3; wide for a low overdrive so the cascode keeps its drain room} 420 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 440 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
@@ -161,14 +161,14 @@ C {lab_pin.sym} -20 660 0 0 {name=l61 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 630 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 660 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {1.875 uA, so the input device keeps a 3.1 uA bleed when integrator2 clips at zero} 40 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 660 0 0 {name=M0N l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 660 0 0 {name=M0N l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {lab_pin.sym} 400 690 0 1 {name=l64 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 360 660 0 0 {name=l65 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 400 630 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 660 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {input device, five 2 um units, copies take 2/5; wide for a low overdrive so the cascode keeps its drain room} 420 700 0 0 0.15 0.15 {}
+T {input device, six 2 um units, copies take 1/3; wide for a low overdrive so the cascode keeps its drain room} 420 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 660 0 0 {name=MCN l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 20 910 0 1 {name=l80 sig_type=std_logic lab=cmp0p}
 C {lab_pin.sym} -20 880 0 0 {name=l81 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 20 850 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 40 920 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 40 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 880 0 0 {name=MY0N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 400 910 0 1 {name=l84 sig_type=std_logic lab=cmp0n}
 C {lab_pin.sym} 360 880 0 0 {name=l85 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 400 850 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 880 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 420 920 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 420 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 880 0 0 {name=MY1P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 780 910 0 1 {name=l88 sig_type=std_logic lab=cmp1p}
 C {lab_pin.sym} 740 880 0 0 {name=l89 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 780 850 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 880 0 1 {name=l91 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 800 920 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 800 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 880 0 0 {name=MY1N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1160 910 0 1 {name=l92 sig_type=std_logic lab=cmp1n}
 C {lab_pin.sym} 1120 880 0 0 {name=l93 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1160 850 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 880 0 1 {name=l95 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 1180 920 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 1180 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 880 0 0 {name=MY2P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1540 910 0 1 {name=l96 sig_type=std_logic lab=cmp2p}
 C {lab_pin.sym} 1500 880 0 0 {name=l97 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 1540 850 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 880 0 1 {name=l99 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 1560 920 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 1560 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MY2N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 20 1130 0 1 {name=l100 sig_type=std_logic lab=cmp2n}
 C {lab_pin.sym} -20 1100 0 0 {name=l101 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 20 1070 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 40 1140 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 40 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 1100 0 0 {name=MY3P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 400 1130 0 1 {name=l104 sig_type=std_logic lab=cmp3p}
 C {lab_pin.sym} 360 1100 0 0 {name=l105 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 400 1070 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1100 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 420 1140 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 420 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1100 0 0 {name=MY3N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 780 1130 0 1 {name=l108 sig_type=std_logic lab=cmp3n}
 C {lab_pin.sym} 740 1100 0 0 {name=l109 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 780 1070 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1100 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 800 1140 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 800 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1100 0 0 {name=MY4P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1160 1130 0 1 {name=l112 sig_type=std_logic lab=cmp4p}
 C {lab_pin.sym} 1120 1100 0 0 {name=l113 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 1160 1070 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1100 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 1180 1140 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 1180 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1100 0 0 {name=MY4N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1540 1130 0 1 {name=l116 sig_type=std_logic lab=cmp4n}
 C {lab_pin.sym} 1500 1100 0 0 {name=l117 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1540 1070 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 1100 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 1560 1140 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 1560 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MY5P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -280,7 +280,7 @@ C {lab_pin.sym} 20 1350 0 1 {name=l120 sig_type=std_logic lab=cmp5p}
 C {lab_pin.sym} -20 1320 0 0 {name=l121 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 20 1290 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1320 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 40 1360 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 40 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 1320 0 0 {name=MY5N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 400 1350 0 1 {name=l124 sig_type=std_logic lab=cmp5n}
 C {lab_pin.sym} 360 1320 0 0 {name=l125 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 400 1290 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1320 0 1 {name=l127 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 420 1360 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 420 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1320 0 0 {name=MY6P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 780 1350 0 1 {name=l128 sig_type=std_logic lab=cmp6p}
 C {lab_pin.sym} 740 1320 0 0 {name=l129 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 780 1290 0 1 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1320 0 1 {name=l131 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 800 1360 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 800 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1320 0 0 {name=MY6N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1160 1350 0 1 {name=l132 sig_type=std_logic lab=cmp6n}
 C {lab_pin.sym} 1120 1320 0 0 {name=l133 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1160 1290 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1320 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {state copy, 2 um by 1 um units, 11.25 uA, own instance for its own mismatch} 1180 1360 0 0 0.15 0.15 {}
+T {state copy, two 2 um by 1 um units, 9.4 uA, own instance for its own mismatch} 1180 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1320 0 0 {name=MK0P l=0.5u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -529,59 +529,59 @@ C {lab_pin.sym} 360 2640 0 0 {name=l245 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 400 2670 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 2640 0 1 {name=l247 sig_type=std_logic lab=vss}
 T {6 units} 420 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 760 2640 0 0 {name=RL0P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 2640 0 0 {name=RL0P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 2610 0 1 {name=l248 sig_type=std_logic lab=cmp0p}
 C {lab_pin.sym} 760 2670 0 1 {name=l249 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 800 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1140 2640 0 0 {name=RL0N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1140 2640 0 0 {name=RL0N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2610 0 1 {name=l250 sig_type=std_logic lab=cmp0n}
 C {lab_pin.sym} 1140 2670 0 1 {name=l251 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1180 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1520 2640 0 0 {name=RL1P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 2640 0 0 {name=RL1P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2610 0 1 {name=l252 sig_type=std_logic lab=cmp1p}
 C {lab_pin.sym} 1520 2670 0 1 {name=l253 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1560 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RL1N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RL1N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 1 {name=l254 sig_type=std_logic lab=cmp1n}
 C {lab_pin.sym} 0 2890 0 1 {name=l255 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 40 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 380 2860 0 0 {name=RL2P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 380 2860 0 0 {name=RL2P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2830 0 1 {name=l256 sig_type=std_logic lab=cmp2p}
 C {lab_pin.sym} 380 2890 0 1 {name=l257 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 420 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 760 2860 0 0 {name=RL2N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 2860 0 0 {name=RL2N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 2830 0 1 {name=l258 sig_type=std_logic lab=cmp2n}
 C {lab_pin.sym} 760 2890 0 1 {name=l259 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 800 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1140 2860 0 0 {name=RL3P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1140 2860 0 0 {name=RL3P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2830 0 1 {name=l260 sig_type=std_logic lab=cmp3p}
 C {lab_pin.sym} 1140 2890 0 1 {name=l261 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1180 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1520 2860 0 0 {name=RL3N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 2860 0 0 {name=RL3N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2830 0 1 {name=l262 sig_type=std_logic lab=cmp3n}
 C {lab_pin.sym} 1520 2890 0 1 {name=l263 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1560 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=RL4P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=RL4P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3050 0 1 {name=l264 sig_type=std_logic lab=cmp4p}
 C {lab_pin.sym} 0 3110 0 1 {name=l265 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 40 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 380 3080 0 0 {name=RL4N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 380 3080 0 0 {name=RL4N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 3050 0 1 {name=l266 sig_type=std_logic lab=cmp4n}
 C {lab_pin.sym} 380 3110 0 1 {name=l267 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 420 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 760 3080 0 0 {name=RL5P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 3080 0 0 {name=RL5P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 3050 0 1 {name=l268 sig_type=std_logic lab=cmp5p}
 C {lab_pin.sym} 760 3110 0 1 {name=l269 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 800 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1140 3080 0 0 {name=RL5N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1140 3080 0 0 {name=RL5N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 3050 0 1 {name=l270 sig_type=std_logic lab=cmp5n}
 C {lab_pin.sym} 1140 3110 0 1 {name=l271 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1180 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1520 3080 0 0 {name=RL6P w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 3080 0 0 {name=RL6P w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 3050 0 1 {name=l272 sig_type=std_logic lab=cmp6p}
 C {lab_pin.sym} 1520 3110 0 1 {name=l273 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 1560 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RL6N w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RL6N w=0.5u l=48u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3270 0 1 {name=l274 sig_type=std_logic lab=cmp6n}
 C {lab_pin.sym} 0 3330 0 1 {name=l275 sig_type=std_logic lab=common}
 T {26 mV per lsb on each side, keeps the nodes clear of the copies and the sinks} 40 3340 0 0 0.15 0.15 {}
