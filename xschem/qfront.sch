@@ -11,7 +11,7 @@ T {flipped follower at qp} -400 -450 0 0 0.3 0.3 {}
 T {flipped follower at qn} -400 -420 0 0 0.3 0.3 {}
 T {state copies at 1/3} -400 -390 0 0 0.3 0.3 {}
 T {threshold sinks, 1.042 uA units} -400 -360 0 0 0.3 0.3 {}
-T {comparison node loads to the common-mode level, and filter capacitors} -400 -330 0 0 0.3 0.3 {}
+T {comparison node loads to the common-mode level} -400 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -250 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -230 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=qp}
@@ -532,59 +532,59 @@ T {6 units} 420 2680 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 760 2640 0 0 {name=RL0P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 2610 0 1 {name=l248 sig_type=std_logic lab=cmp0p}
 C {lab_pin.sym} 760 2670 0 1 {name=l249 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 800 2680 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 800 2680 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1140 2640 0 0 {name=RL0N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2610 0 1 {name=l250 sig_type=std_logic lab=cmp0n}
 C {lab_pin.sym} 1140 2670 0 1 {name=l251 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1180 2680 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1180 2680 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1520 2640 0 0 {name=RL1P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2610 0 1 {name=l252 sig_type=std_logic lab=cmp1p}
 C {lab_pin.sym} 1520 2670 0 1 {name=l253 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1560 2680 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1560 2680 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RL1N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 1 {name=l254 sig_type=std_logic lab=cmp1n}
 C {lab_pin.sym} 0 2890 0 1 {name=l255 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 40 2900 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 40 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 380 2860 0 0 {name=RL2P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2830 0 1 {name=l256 sig_type=std_logic lab=cmp2p}
 C {lab_pin.sym} 380 2890 0 1 {name=l257 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 420 2900 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 420 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 760 2860 0 0 {name=RL2N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 2830 0 1 {name=l258 sig_type=std_logic lab=cmp2n}
 C {lab_pin.sym} 760 2890 0 1 {name=l259 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 800 2900 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 800 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1140 2860 0 0 {name=RL3P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2830 0 1 {name=l260 sig_type=std_logic lab=cmp3p}
 C {lab_pin.sym} 1140 2890 0 1 {name=l261 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1180 2900 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1180 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1520 2860 0 0 {name=RL3N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2830 0 1 {name=l262 sig_type=std_logic lab=cmp3n}
 C {lab_pin.sym} 1520 2890 0 1 {name=l263 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1560 2900 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1560 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=RL4P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3050 0 1 {name=l264 sig_type=std_logic lab=cmp4p}
 C {lab_pin.sym} 0 3110 0 1 {name=l265 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 40 3120 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 40 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 380 3080 0 0 {name=RL4N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 3050 0 1 {name=l266 sig_type=std_logic lab=cmp4n}
 C {lab_pin.sym} 380 3110 0 1 {name=l267 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 420 3120 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 420 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 760 3080 0 0 {name=RL5P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 3050 0 1 {name=l268 sig_type=std_logic lab=cmp5p}
 C {lab_pin.sym} 760 3110 0 1 {name=l269 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 800 3120 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 800 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1140 3080 0 0 {name=RL5N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 3050 0 1 {name=l270 sig_type=std_logic lab=cmp5n}
 C {lab_pin.sym} 1140 3110 0 1 {name=l271 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1180 3120 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1180 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1520 3080 0 0 {name=RL6P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 3050 0 1 {name=l272 sig_type=std_logic lab=cmp6p}
 C {lab_pin.sym} 1520 3110 0 1 {name=l273 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 1560 3120 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 1560 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RL6N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3270 0 1 {name=l274 sig_type=std_logic lab=cmp6n}
 C {lab_pin.sym} 0 3330 0 1 {name=l275 sig_type=std_logic lab=common}
-T {37 mV per lsb on each side} 40 3340 0 0 0.15 0.15 {}
+T {37 mV per lsb on each side, 2 ns with the node capacitance} 40 3340 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 380 3300 0 0 {name=RT w=0.5u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 3270 0 1 {name=l276 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 3330 0 1 {name=l277 sig_type=std_logic lab=common}
@@ -593,59 +593,3 @@ C {sg13g2_pr/rppd.sym} 760 3300 0 0 {name=RB w=0.5u l=100u model=rppd body=vss b
 C {lab_pin.sym} 760 3270 0 1 {name=l278 sig_type=std_logic lab=common}
 C {lab_pin.sym} 760 3330 0 1 {name=l279 sig_type=std_logic lab=vss}
 T {5.6 k source, about 1 ns with the load resistors, no capacitor} 800 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 3300 0 0 {name=CF0P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 3270 0 1 {name=l300 sig_type=std_logic lab=cmp0p}
-C {lab_pin.sym} 1140 3330 0 1 {name=l301 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1180 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 3300 0 0 {name=CF0N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 3270 0 1 {name=l302 sig_type=std_logic lab=cmp0n}
-C {lab_pin.sym} 1520 3330 0 1 {name=l303 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1560 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3520 0 0 {name=CF1P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3490 0 1 {name=l304 sig_type=std_logic lab=cmp1p}
-C {lab_pin.sym} 0 3550 0 1 {name=l305 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 40 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 380 3520 0 0 {name=CF1N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 3490 0 1 {name=l306 sig_type=std_logic lab=cmp1n}
-C {lab_pin.sym} 380 3550 0 1 {name=l307 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 420 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 760 3520 0 0 {name=CF2P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 3490 0 1 {name=l308 sig_type=std_logic lab=cmp2p}
-C {lab_pin.sym} 760 3550 0 1 {name=l309 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 800 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 3520 0 0 {name=CF2N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 3490 0 1 {name=l310 sig_type=std_logic lab=cmp2n}
-C {lab_pin.sym} 1140 3550 0 1 {name=l311 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1180 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 3520 0 0 {name=CF3P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 3490 0 1 {name=l312 sig_type=std_logic lab=cmp3p}
-C {lab_pin.sym} 1520 3550 0 1 {name=l313 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1560 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3740 0 0 {name=CF3N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3710 0 1 {name=l314 sig_type=std_logic lab=cmp3n}
-C {lab_pin.sym} 0 3770 0 1 {name=l315 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 40 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 380 3740 0 0 {name=CF4P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 3710 0 1 {name=l316 sig_type=std_logic lab=cmp4p}
-C {lab_pin.sym} 380 3770 0 1 {name=l317 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 420 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 760 3740 0 0 {name=CF4N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 3710 0 1 {name=l318 sig_type=std_logic lab=cmp4n}
-C {lab_pin.sym} 760 3770 0 1 {name=l319 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 800 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 3740 0 0 {name=CF5P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 3710 0 1 {name=l320 sig_type=std_logic lab=cmp5p}
-C {lab_pin.sym} 1140 3770 0 1 {name=l321 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1180 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 3740 0 0 {name=CF5N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 3710 0 1 {name=l322 sig_type=std_logic lab=cmp5n}
-C {lab_pin.sym} 1520 3770 0 1 {name=l323 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 1560 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3960 0 0 {name=CF6P model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3930 0 1 {name=l324 sig_type=std_logic lab=cmp6p}
-C {lab_pin.sym} 0 3990 0 1 {name=l325 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 40 4000 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 380 3960 0 0 {name=CF6N model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 3930 0 1 {name=l326 sig_type=std_logic lab=cmp6n}
-C {lab_pin.sym} 380 3990 0 1 {name=l327 sig_type=std_logic lab=vss}
-T {25 fF, takes the latch kickback, 3 ns with the load} 420 4000 0 0 0.15 0.15 {}
