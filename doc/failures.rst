@@ -81,6 +81,36 @@ SR latch metastable after the operating point
    The DC solution leaves the SR latch balanced, with 20 uA through its output inverter. Supply current
    is taken from a transient only.
 
+Quantizer inputs followed the state
+   The follower cascodes XMCP and XMCN sat near triode, so qp and qn moved by up to 0.46 V from the
+   comparison level at the clip, and the copy ratio changed with the threshold index. The input devices
+   now carry a bleed, are six 2 um units wide, the cascodes are 8 um wide and the comparison level
+   sits at about 0.8 vdd from a stiffer divider. Over the quantizer's range (+-4 lsb) the cascodes stay
+   0.107 V (slow_hot) to 0.23 V (slow_cold) out of triode, and the inputs stay within 3 mV of the
+   comparison level. Towards integrator2's clip the cascodes still enter triode and the inputs move by
+   up to 30 mV at slow_hot. At the top of the range at slow_hot the input devices are 0.14 V into triode,
+   which is tolerated because the copies see the same drain voltage at every threshold crossing.
+
+Input devices cut off after a large state
+   With a fixed 14.4 uA source on each input, a copy current below 9.4 uA cut the input device off, and
+   the common node recovered with a 7 ns time constant while the latches fired. The fixed source is now
+   1.875 uA, so the input device keeps at least 3.1 uA down to a zero copy current, and the common node
+   has no capacitor and a 5.6 kOhm divider. The copies take 1/3 instead of 2/5, but of a larger current,
+   so the quantizer draws more supply current than before.
+
+Comparison nodes too slow with filter capacitors
+   Lowering the load resistors to 25 kOhm cut one lsb to 40 mV at the comparison node, where the preamp
+   offset and the kickback (1.0 % of an lsb with ideal phases) both mattered. With 60 kOhm loads and
+   25 fF on each node the nodes settled with a time constant of about 3.5 ns, and a decision at 1 % of
+   an lsb after a 3 lsb step came out wrong at typ on the clock generator's phases. The capacitors were
+   removed. With 60 kOhm loads alone the nodes settle within 5 ns, and the kickback with ideal phases is
+   0.54 % of an lsb.
+
+Swapped comparator inputs passed every bench
+   The DC thresholds were found from a crossing of either sign and no bench read the thermometer code.
+   The DC bench now checks that every preamp output rises through its threshold and clocks all seven
+   comparators half an lsb above and below every threshold, counting wrong codes and bubbles.
+
 Clock generator, DAC and bias
 -----------------------------
 
