@@ -21,21 +21,21 @@ vclock clocksource 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 12.107n {period})
 rclock clocksource clk 50
 xclock clockvdd 0 clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah unused_p1h unused_p2h clockgen
 
-* phase loads: gate area of integrator1, integrator2 and the dac at about 10 fF/um2, and 40 fF of wire;
+* phase loads: gate area of integrator1, integrator2 and the dac at 15 fF/um2, and 40 fF of wire;
 * p1b drives only the comparators, which are in the quantizer below
-cphase1 p1 0 80f
+cphase1 p1 0 100f
 cphase1b p1b 0 40f
-cphase2 p2 0 80f
+cphase2 p2 0 100f
 cphase2b p2b 0 40f
 cphase1a p1a 0 40f
-cphase1ab p1ab 0 43f
+cphase1ab p1ab 0 44f
 cphase2a p2a 0 40f
-cphase2ab p2ab 0 43f
-cphase1ah p1ah 0 45f
-cphase2ah p2ah 0 45f
+cphase2ab p2ab 0 44f
+cphase1ah p1ah 0 48f
+cphase2ah p2ah 0 48f
 
 * integrator2 output copy, 25 uA a side. Its half of the difference current steps 16 ns into
-* each period, after p2ah has opened integrator2's cell at every corner. It holds +1 % of an lsb
+* each period, after p2ah has set integrator2's cell tracking at every corner. It holds +1 % of an lsb
 * for twenty periods, while the boosted rail of the clock generator settles, then follows
 * +3 lsb, -1 %, -3 lsb, +1 %, twice, so each small decision comes after a large step the other way.
 icommonp qp 0 25u
@@ -75,8 +75,8 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 let vdiff = v(xquantizer.cmp3p) - v(xquantizer.cmp3n)
 let split = abs(v(xquantizer.xcomp3.setb) - v(xquantizer.xcomp3.resetb))
 
-* decision after each small input: phi1 falls, the latch splits and therm3 follows, then p2ah opens
-* integrator2's cell; the margin is taken from the latch split, after which the input no longer counts
+* decision after each small input: phi1 falls, the latch splits and therm3 follows, then p2ah sets
+* integrator2's cell tracking; the margin is taken from the latch split, after which the input no longer counts
 let decisions = vector(4)
 let margins = vector(4)
 let drifts = vector(4)
