@@ -106,6 +106,21 @@ Comparison nodes too slow with filter capacitors
    removed. With 60 kOhm loads alone the nodes settle within 5 ns, and the kickback with ideal phases is
    0.54 % of an lsb.
 
+Wrong decisions after a 3 lsb step at slow_hot
+   Open. On the clock generator's phases at slow_hot, comparator 3 decides wrongly at 1 % of an lsb
+   when the input steps by 3 lsb the other way one period before, and comparator_timing has no figure
+   there. The input devices sit up to 0.14 V into triode at slow_hot, which lowers the follower's loop
+   gain, and the gate node settles with a tail of about 5 ns after it slews at the 5 uA of its
+   cascode bias. Doubling that bias did not help. Taking the input devices out of triode at slow_hot
+   leaves the follower cascodes less than the 0.1 V they need at the low end of the range, so the two
+   requirements need another input stage.
+
+Threshold spread above its budget
+   With the larger current of the input devices the random threshold spread at typ is 0.058 to
+   0.087 lsb against 0.08 lsb for three of the seven thresholds, and the DNL row reads 0.37 lsb
+   against 0.22 lsb before. The row is met. The copies and the preamp offset both contribute, and
+   longer copies do not fit the headroom at slow_hot.
+
 Swapped comparator inputs passed every bench
    The DC thresholds were found from a crossing of either sign and no bench read the thermometer code.
    The DC bench now checks that every preamp output rises through its threshold and clocks all seven
