@@ -83,48 +83,50 @@ SR latch metastable after the operating point
 
 Quantizer inputs followed the state
    The follower cascodes XMCP and XMCN sat near triode, so qp and qn moved by up to 0.46 V from the
-   comparison level at the clip, and the copy ratio changed with the threshold index. The input devices
-   now carry a bleed, are six 2 um units wide, the cascodes are 8 um wide and the comparison level
-   sits at about 0.8 vdd from a stiffer divider. Over the quantizer's range (+-4 lsb) the cascodes stay
-   0.107 V (slow_hot) to 0.23 V (slow_cold) out of triode, and the inputs stay within 3 mV of the
-   comparison level. Towards integrator2's clip the cascodes still enter triode and the inputs move by
-   up to 30 mV at slow_hot. At the top of the range at slow_hot the input devices are 0.14 V into triode,
-   which is tolerated because the copies see the same drain voltage at every threshold crossing.
+   comparison level at the clip, and the copy ratio changed with the threshold index. The input
+   devices now carry a bleed, are six 2 um units wide, the cascodes are 8 um wide and the comparison
+   level sits at about 0.8 vdd from a stiffer divider. Over the quantizer's range (+-4 lsb) the
+   cascodes stay 0.107 V (slow_hot) to 0.23 V (slow_cold) out of triode, and the inputs stay within
+   3 mV of the comparison level. Towards integrator2's clip the cascodes still enter triode and the
+   inputs move by up to 30 mV at slow_hot. At the top of the range at slow_hot the input devices are
+   0.14 V into triode, which is tolerated because the copies see the same drain voltage at every
+   threshold crossing.
 
 Input devices cut off after a large state
-   With a fixed 14.4 uA source on each input, a copy current below 9.4 uA cut the input device off, and
-   the common node recovered with a 7 ns time constant while the latches fired. The fixed source is now
-   1.875 uA, so the input device keeps at least 3.1 uA down to a zero copy current, and the common node
-   has no capacitor and a 5.6 kOhm divider. The copies take 1/3 instead of 2/5, but of a larger current,
-   so the quantizer draws more supply current than before.
+   With a fixed 14.4 uA source on each input, a copy current below 9.4 uA cut the input device off,
+   and the common node recovered with a 7 ns time constant while the latches fired. The fixed source
+   is now 1.875 uA, so the input device keeps at least 3.1 uA down to a zero copy current, and the
+   common node has no capacitor and a 5.6 kOhm divider. The copies take 1/3 instead of 2/5, but of a
+   larger current, so the quantizer draws more supply current than before.
 
 Comparison nodes too slow with filter capacitors
-   Lowering the load resistors to 25 kOhm cut one lsb to 40 mV at the comparison node, where the preamp
-   offset and the kickback (1.0 % of an lsb with ideal phases) both mattered. With 60 kOhm loads and
-   25 fF on each node the nodes settled with a time constant of about 3.5 ns, and a decision at 1 % of
-   an lsb after a 3 lsb step came out wrong at typ on the clock generator's phases. The capacitors were
-   removed. With 60 kOhm loads alone the nodes settle within 5 ns, and the kickback with ideal phases is
-   0.54 % of an lsb.
+   Lowering the load resistors to 25 kOhm cut one lsb to 40 mV at the comparison node, where the
+   preamp offset and the kickback (1.0 % of an lsb with ideal phases) both mattered. With 60 kOhm
+   loads and 25 fF on each node the nodes settled with a time constant of about 3.5 ns, and a
+   decision at 1 % of an lsb after a 3 lsb step came out wrong at typ on the clock generator's
+   phases. The capacitors were removed. With 60 kOhm loads alone the nodes settle within 5 ns, and
+   the kickback with ideal phases is 0.54 % of an lsb.
 
 Wrong decisions after a 3 lsb step at slow_hot
    Open. On the clock generator's phases at slow_hot, comparator 3 decides wrongly at 1 % of an lsb
-   when the input steps by 3 lsb the other way one period before, and comparator_timing has no figure
-   there. The input devices sit up to 0.14 V into triode at slow_hot, which lowers the follower's loop
-   gain, and the gate node settles with a tail of about 5 ns after it slews at the 5 uA of its
-   cascode bias. Doubling that bias did not help. Taking the input devices out of triode at slow_hot
-   leaves the follower cascodes less than the 0.1 V they need at the low end of the range, so the two
-   requirements need another input stage.
+   when the input steps by 3 lsb the other way one period before, and comparator_timing has no
+   figure there. The input devices sit up to 0.14 V into triode at slow_hot, which lowers the
+   follower's loop gain, and the gate node settles with a tail of about 5 ns after it slews at the 5
+   uA of its cascode bias. Doubling that bias, with cascodes twice as wide, did not help in a test
+   deck. Taking the input devices out of triode at slow_hot leaves the follower cascodes less than
+   the 0.1 V they need at the low end of the range, so the two requirements need another input
+   stage.
 
 Threshold spread above its budget
-   With the larger current of the input devices the random threshold spread at typ is 0.058 to
-   0.087 lsb against 0.08 lsb for three of the seven thresholds, and the DNL row reads 0.37 lsb
-   against 0.22 lsb before. The row is met. The copies and the preamp offset both contribute, and
-   longer copies do not fit the headroom at slow_hot.
+   With the larger current of the input devices the random threshold spread at typ is 0.058 to 0.087
+   lsb, above the 0.08 lsb budget for three of the seven thresholds, and the DNL row reads 0.37 lsb
+   against 0.22 lsb before. The row is met. Referred to the input, the copy mismatch grows with the
+   input-device current, and longer copies do not fit the headroom at slow_hot.
 
 Swapped comparator inputs passed every bench
-   The DC thresholds were found from a crossing of either sign and no bench read the thermometer code.
-   The DC bench now checks that every preamp output rises through its threshold and clocks all seven
-   comparators half an lsb above and below every threshold, counting wrong codes and bubbles.
+   The DC thresholds were found from a crossing of either sign and no bench read the thermometer
+   code. The DC bench now checks that every preamp output rises through its threshold and clocks all
+   seven comparators half an lsb above and below every threshold, counting wrong codes and bubbles.
 
 Clock generator, DAC and bias
 -----------------------------
