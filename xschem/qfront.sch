@@ -10,7 +10,7 @@ T {follower cascode gate, puts qp and qn at the comparison common mode} -400 -48
 T {flipped follower at qp} -400 -450 0 0 0.3 0.3 {}
 T {flipped follower at qn} -400 -420 0 0 0.3 0.3 {}
 T {state copies at 1/3} -400 -390 0 0 0.3 0.3 {}
-T {threshold sinks, 1.042 uA units} -400 -360 0 0 0.3 0.3 {}
+T {threshold sinks, 1.042 uA units, set by length because narrow widths differ in weak inversion} -400 -360 0 0 0.3 0.3 {}
 T {comparison node loads to the common-mode level} -400 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -250 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -230 0 0 {name=p1 lab=vss}
@@ -33,14 +33,14 @@ C {iopin.sym} -400 90 0 0 {name=p17 lab=cmp5p}
 C {iopin.sym} -400 110 0 0 {name=p18 lab=cmp5n}
 C {iopin.sym} -400 130 0 0 {name=p19 lab=cmp6p}
 C {iopin.sym} -400 150 0 0 {name=p20 lab=cmp6n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=12u w=1.2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {diode for ibn, eight 1.2 um units, so a 1 um sink unit carries 1.042 uA, long for matching} 40 40 0 0 0.15 0.15 {}
+T {diode for ibn, eight 1 um by 12 um units of 1.25 uA, long for matching} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 0 0 {name=MBP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
@@ -81,9 +81,9 @@ C {lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 20 250 0 1 {name=l22 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 20 220 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {replica of one cascode unit} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=MKR l=12u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 220 0 0 {name=MKR l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 400 190 0 1 {name=l24 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 360 220 0 0 {name=l25 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 400 250 0 1 {name=l26 sig_type=std_logic lab=vss}
@@ -313,14 +313,14 @@ C {lab_pin.sym} 1500 1320 0 0 {name=l137 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1540 1350 0 1 {name=l138 sig_type=std_logic lab=sink0p}
 C {lab_pin.sym} 1540 1320 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1560 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS0P l=12u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS0P l=14.5u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 20 1510 0 1 {name=l140 sig_type=std_logic lab=sink0p}
 C {lab_pin.sym} -20 1540 0 0 {name=l141 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 1570 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1540 0 1 {name=l143 sig_type=std_logic lab=vss}
-T {6 units of 12 um2, threshold -3 lsb} 40 1580 0 0 0.15 0.15 {}
+T {6 units of 1 um by 14.5 um, threshold -3 lsb} 40 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1540 0 0 {name=MK0N l=0.5u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 360 1540 0 0 {name=l145 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 400 1570 0 1 {name=l146 sig_type=std_logic lab=sink0n}
 C {lab_pin.sym} 400 1540 0 1 {name=l147 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 420 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1540 0 0 {name=MS0N l=12u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1540 0 0 {name=MS0N l=14.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 780 1510 0 1 {name=l148 sig_type=std_logic lab=sink0n}
@@ -345,14 +345,14 @@ C {lab_pin.sym} 1120 1540 0 0 {name=l153 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1160 1570 0 1 {name=l154 sig_type=std_logic lab=sink1p}
 C {lab_pin.sym} 1160 1540 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1180 1580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1540 0 0 {name=MS1P l=12u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1540 0 0 {name=MS1P l=14.5u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 1540 1510 0 1 {name=l156 sig_type=std_logic lab=sink1p}
 C {lab_pin.sym} 1500 1540 0 0 {name=l157 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1540 1570 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 1540 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {7 units of 12 um2, threshold -2 lsb} 1560 1580 0 0 0.15 0.15 {}
+T {7 units of 1 um by 14.5 um, threshold -2 lsb} 1560 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MK1N l=0.5u w=0.5u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -361,7 +361,7 @@ C {lab_pin.sym} -20 1760 0 0 {name=l161 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 20 1790 0 1 {name=l162 sig_type=std_logic lab=sink1n}
 C {lab_pin.sym} 20 1760 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 40 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1760 0 0 {name=MS1N l=12u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1760 0 0 {name=MS1N l=14.5u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 400 1730 0 1 {name=l164 sig_type=std_logic lab=sink1n}
@@ -377,14 +377,14 @@ C {lab_pin.sym} 740 1760 0 0 {name=l169 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 780 1790 0 1 {name=l170 sig_type=std_logic lab=sink2p}
 C {lab_pin.sym} 780 1760 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 800 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MS2P l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MS2P l=14.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 1160 1730 0 1 {name=l172 sig_type=std_logic lab=sink2p}
 C {lab_pin.sym} 1120 1760 0 0 {name=l173 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1160 1790 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1760 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {8 units of 12 um2, threshold -1 lsb} 1180 1800 0 0 0.15 0.15 {}
+T {8 units of 1 um by 14.5 um, threshold -1 lsb} 1180 1800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1760 0 0 {name=MK2N l=0.5u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 1500 1760 0 0 {name=l177 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1540 1790 0 1 {name=l178 sig_type=std_logic lab=sink2n}
 C {lab_pin.sym} 1540 1760 0 1 {name=l179 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1560 1800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MS2N l=12u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MS2N l=14.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 20 1950 0 1 {name=l180 sig_type=std_logic lab=sink2n}
@@ -409,14 +409,14 @@ C {lab_pin.sym} 360 1980 0 0 {name=l185 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 400 2010 0 1 {name=l186 sig_type=std_logic lab=sink3p}
 C {lab_pin.sym} 400 1980 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 420 2020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1980 0 0 {name=MS3P l=12u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1980 0 0 {name=MS3P l=14.5u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 780 1950 0 1 {name=l188 sig_type=std_logic lab=sink3p}
 C {lab_pin.sym} 740 1980 0 0 {name=l189 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 780 2010 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1980 0 1 {name=l191 sig_type=std_logic lab=vss}
-T {9 units of 12 um2, threshold 0 lsb} 800 2020 0 0 0.15 0.15 {}
+T {9 units of 1 um by 14.5 um, threshold 0 lsb} 800 2020 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1980 0 0 {name=MK3N l=0.5u w=0.5u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -425,7 +425,7 @@ C {lab_pin.sym} 1120 1980 0 0 {name=l193 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1160 2010 0 1 {name=l194 sig_type=std_logic lab=sink3n}
 C {lab_pin.sym} 1160 1980 0 1 {name=l195 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1180 2020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1980 0 0 {name=MS3N l=12u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1980 0 0 {name=MS3N l=14.5u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 1540 1950 0 1 {name=l196 sig_type=std_logic lab=sink3n}
@@ -441,14 +441,14 @@ C {lab_pin.sym} -20 2200 0 0 {name=l201 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 20 2230 0 1 {name=l202 sig_type=std_logic lab=sink4p}
 C {lab_pin.sym} 20 2200 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 40 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 2200 0 0 {name=MS4P l=12u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 2200 0 0 {name=MS4P l=14.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 400 2170 0 1 {name=l204 sig_type=std_logic lab=sink4p}
 C {lab_pin.sym} 360 2200 0 0 {name=l205 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 400 2230 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 2200 0 1 {name=l207 sig_type=std_logic lab=vss}
-T {10 units of 12 um2, threshold 1 lsb} 420 2240 0 0 0.15 0.15 {}
+T {10 units of 1 um by 14.5 um, threshold 1 lsb} 420 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 2200 0 0 {name=MK4N l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 740 2200 0 0 {name=l209 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 780 2230 0 1 {name=l210 sig_type=std_logic lab=sink4n}
 C {lab_pin.sym} 780 2200 0 1 {name=l211 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 800 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2200 0 0 {name=MS4N l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2200 0 0 {name=MS4N l=14.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 1160 2170 0 1 {name=l212 sig_type=std_logic lab=sink4n}
@@ -473,14 +473,14 @@ C {lab_pin.sym} 1500 2200 0 0 {name=l217 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1540 2230 0 1 {name=l218 sig_type=std_logic lab=sink5p}
 C {lab_pin.sym} 1540 2200 0 1 {name=l219 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1560 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MS5P l=12u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MS5P l=14.5u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 20 2390 0 1 {name=l220 sig_type=std_logic lab=sink5p}
 C {lab_pin.sym} -20 2420 0 0 {name=l221 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 2450 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2420 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {11 units of 12 um2, threshold 2 lsb} 40 2460 0 0 0.15 0.15 {}
+T {11 units of 1 um by 14.5 um, threshold 2 lsb} 40 2460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 2420 0 0 {name=MK5N l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 360 2420 0 0 {name=l225 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 400 2450 0 1 {name=l226 sig_type=std_logic lab=sink5n}
 C {lab_pin.sym} 400 2420 0 1 {name=l227 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 420 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 2420 0 0 {name=MS5N l=12u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2420 0 0 {name=MS5N l=14.5u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 780 2390 0 1 {name=l228 sig_type=std_logic lab=sink5n}
@@ -505,14 +505,14 @@ C {lab_pin.sym} 1120 2420 0 0 {name=l233 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 1160 2450 0 1 {name=l234 sig_type=std_logic lab=sink6p}
 C {lab_pin.sym} 1160 2420 0 1 {name=l235 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 1180 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2420 0 0 {name=MS6P l=12u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2420 0 0 {name=MS6P l=14.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 1540 2390 0 1 {name=l236 sig_type=std_logic lab=sink6p}
 C {lab_pin.sym} 1500 2420 0 0 {name=l237 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1540 2450 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 2420 0 1 {name=l239 sig_type=std_logic lab=vss}
-T {12 units of 12 um2, threshold 3 lsb} 1560 2460 0 0 0.15 0.15 {}
+T {12 units of 1 um by 14.5 um, threshold 3 lsb} 1560 2460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MK6N l=0.5u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
@@ -521,7 +521,7 @@ C {lab_pin.sym} -20 2640 0 0 {name=l241 sig_type=std_logic lab=sinkgate}
 C {lab_pin.sym} 20 2670 0 1 {name=l242 sig_type=std_logic lab=sink6n}
 C {lab_pin.sym} 20 2640 0 1 {name=l243 sig_type=std_logic lab=vss}
 T {cascode, small so the sink drain recovers fast after an overload} 40 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 2640 0 0 {name=MS6N l=12u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 2640 0 0 {name=MS6N l=14.5u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 400 2610 0 1 {name=l244 sig_type=std_logic lab=sink6n}
