@@ -123,6 +123,12 @@ Threshold spread above its budget
    against 0.22 lsb before. The row is met. Referred to the input, the copy mismatch grows with the
    input-device current, and longer copies do not fit the headroom at slow_hot.
 
+Outer thresholds 2.4 % inside their places at slow_cold
+   With the copies at 1/3 the 1.042 uA sink unit was first set by width, a 1.2 um diode unit against
+   1 um sinks, and at slow_cold the outer thresholds came 0.072 lsb inside their places. The sinks
+   run in weak inversion, where narrow devices do not scale with drawn width. The ratio is now set
+   by length, 1 um by 14.5 um sinks against 1 um by 12 um diode units.
+
 Swapped comparator inputs passed every bench
    The DC thresholds were found from a crossing of either sign and no bench read the thermometer
    code. The DC bench now checks that every preamp output rises through its threshold and clocks all
