@@ -129,6 +129,12 @@ Outer thresholds 2.4 % inside their places at slow_cold
    run in weak inversion, where narrow devices do not scale with drawn width. The ratio is now set
    by length, 1 um by 14.5 um sinks against 1 um by 12 um diode units.
 
+Modulator power 2.56 mW at typ
+   Open. The power bench reads 2.56 mW at typ against 2.5 mW, up from 2.46 mW. The input devices now
+   carry the whole class-A range of integrator2's copy plus the bleed, so the seven copy pairs carry
+   9.4 uA each instead of 6.25 uA, and the comparison level needs a stiffer divider. The quantizer
+   alone draws 0.33 mW at typ in the comparator timing bench.
+
 Swapped comparator inputs passed every bench
    The DC thresholds were found from a crossing of either sign and no bench read the thermometer
    code. The DC bench now checks that every preamp output rises through its threshold and clocks all
