@@ -57,9 +57,9 @@ Quantizer
 
 Thresholds 3 to 5 % too wide
    The 12 um threshold sinks sat 0.2 to 0.3 V higher in drain voltage than the ibn diode and carried
-   2 to 4 % more current, and the follower bias moved with the gate node. The sinks were cascoded with
-   their drains held at the diode voltage by a one-unit replica, the follower bias was cascoded, and
-   qp and qn are held at the comparison level. The gain error is now 1.1 % or less.
+   2 to 4 % more current, and the follower bias moved with the gate node. The sinks were cascoded
+   with their drains held at the diode voltage by a one-unit replica, the follower bias was
+   cascoded, and qp and qn are held at the comparison level. The gain error is now 1.1 % or less.
 
 Decisions repeated the previous one for inputs of a few mV
    The NAND SR latch loaded the two StrongARM outputs unequally, depending on the held state, which
@@ -74,22 +74,22 @@ Flipped follower ringing at slow_hot
    With a 2.5 uA bias the follower rang with a period of about 10 ns. The bias is now 5 uA.
 
 ibp pin at 0.37 V at typ
-   A 2 um by 2 um diode left the pin too close to the 0.35 V floor of the bias sink. The diode is now
-   8 um by 2 um.
+   A 2 um by 2 um diode left the pin too close to the 0.35 V floor of the bias sink. The diode is
+   now 8 um by 2 um.
 
 SR latch metastable after the operating point
-   The DC solution leaves the SR latch balanced, with 20 uA through its output inverter. Supply current
-   is taken from a transient only.
+   The DC solution leaves the SR latch balanced, with 20 uA through its output inverter. Supply
+   current is taken from a transient only.
 
 Quantizer inputs followed the state
    The follower cascodes XMCP and XMCN sat near triode, so qp and qn moved by up to 0.46 V from the
    comparison level at the clip, and the copy ratio changed with the threshold index. The input
    devices now carry a bleed, are six 2 um units wide, the cascodes are 8 um wide and the comparison
    level sits at about 0.8 vdd from a stiffer divider. Over the quantizer's range (+-4 lsb) the
-   cascodes stay 0.107 V (slow_hot) to 0.23 V (slow_cold) out of triode, and the inputs stay within
+   cascodes stay 0.100 V (slow_hot) to 0.21 V (slow_cold) out of triode, and the inputs stay within
    3 mV of the comparison level. Towards integrator2's clip the cascodes still enter triode and the
    inputs move by up to 30 mV at slow_hot. At the top of the range at slow_hot the input devices are
-   0.14 V into triode, which is tolerated because the copies see the same drain voltage at every
+   0.12 V into triode, which is tolerated because the copies see the same drain voltage at every
    threshold crossing.
 
 Input devices cut off after a large state
@@ -110,7 +110,7 @@ Comparison nodes too slow with filter capacitors
 Wrong decisions after a 3 lsb step at slow_hot
    Open. On the clock generator's phases at slow_hot, comparator 3 decides wrongly at 1 % of an lsb
    when the input steps by 3 lsb the other way one period before, and comparator_timing has no
-   figure there. The input devices sit up to 0.14 V into triode at slow_hot, which lowers the
+   figure there. The input devices sit up to 0.12 V into triode at slow_hot, which lowers the
    follower's loop gain, and the gate node settles with a tail of about 5 ns after it slews at the 5
    uA of its cascode bias. Doubling that bias, with cascodes twice as wide, did not help in a test
    deck. Taking the input devices out of triode at slow_hot leaves the follower cascodes less than
