@@ -144,9 +144,9 @@ Quantizer
 
 Thresholds 3 to 5 % too wide
    The 12 um threshold sinks sat 0.2 to 0.3 V higher in drain voltage than the ibn diode and carried
-   2 to 4 % more current, and the follower bias moved with the gate node. The sinks were cascoded with
-   their drains held at the diode voltage by a one-unit replica, the follower bias was cascoded, and
-   qp and qn are held at the comparison level. The gain error is now 1.1 % or less.
+   2 to 4 % more current, and the follower bias moved with the gate node. The sinks were cascoded
+   with their drains held at the diode voltage by a one-unit replica, the follower bias was
+   cascoded, and qp and qn are held at the comparison level. The gain error is now 1.1 % or less.
 
 Decisions repeated the previous one for inputs of a few mV
    The NAND SR latch loaded the two StrongARM outputs unequally, depending on the held state, which
@@ -161,12 +161,71 @@ Flipped follower ringing at slow_hot
    With a 2.5 uA bias the follower rang with a period of about 10 ns. The bias is now 5 uA.
 
 ibp pin at 0.37 V at typ
-   A 2 um by 2 um diode left the pin too close to the 0.35 V floor of the bias sink. The diode is now
-   8 um by 2 um.
+   A 2 um by 2 um diode left the pin too close to the 0.35 V floor of the bias sink. The diode is
+   now 8 um by 2 um.
 
 SR latch metastable after the operating point
-   The DC solution leaves the SR latch balanced, with 20 uA through its output inverter. Supply current
-   is taken from a transient only.
+   The DC solution leaves the SR latch balanced, with 20 uA through its output inverter. Supply
+   current is taken from a transient only.
+
+Quantizer inputs followed the state
+   The follower cascodes XMCP and XMCN sat near triode, so qp and qn moved by up to 0.46 V from the
+   comparison level at the clip, and the copy ratio changed with the threshold index. The input
+   devices now carry a bleed, are six 2 um units wide, the cascodes are 8 um wide and the comparison
+   level sits at about 0.8 vdd from a stiffer divider. Over the quantizer's range (+-4 lsb) the
+   cascodes stay 0.100 V (slow_hot) to 0.21 V (slow_cold) out of triode, and the inputs stay within
+   3 mV of the comparison level. Towards integrator2's clip the cascodes still enter triode and the
+   inputs move by up to 30 mV at slow_hot. At the top of the range at slow_hot the input devices are
+   0.12 V into triode, which is tolerated because the copies see the same drain voltage at every
+   threshold crossing.
+
+Input devices cut off after a large state
+   With a fixed 14.4 uA source on each input, a copy current below 9.4 uA cut the input device off,
+   and the common node recovered with a 7 ns time constant while the latches fired. The fixed source
+   is now 1.875 uA, so the input device keeps at least 3.1 uA down to a zero copy current, and the
+   common node has no capacitor and a 5.6 kOhm divider. The copies take 1/3 instead of 2/5, but of a
+   larger current, so the quantizer draws more supply current than before.
+
+Comparison nodes too slow with filter capacitors
+   Lowering the load resistors to 25 kOhm cut one lsb to 40 mV at the comparison node, where the
+   preamp offset and the kickback (1.0 % of an lsb with ideal phases) both mattered. With 60 kOhm
+   loads and 25 fF on each node the nodes settled with a time constant of about 3.5 ns, and a
+   decision at 1 % of an lsb after a 3 lsb step came out wrong at typ on the clock generator's
+   phases. The capacitors were removed. With 60 kOhm loads alone the nodes settle within 5 ns, and
+   the kickback with ideal phases is 0.54 % of an lsb.
+
+Wrong decisions after a 3 lsb step at slow_hot
+   Open. On the clock generator's phases at slow_hot, comparator 3 decides wrongly at 1 % of an lsb
+   when the input steps by 3 lsb the other way one period before, and comparator_timing has no
+   figure there. The input devices sit up to 0.12 V into triode at slow_hot, which lowers the
+   follower's loop gain, and the gate node settles with a tail of about 5 ns after it slews at the 5
+   uA of its cascode bias. Doubling that bias, with cascodes twice as wide, did not help in a test
+   deck. Taking the input devices out of triode at slow_hot leaves the follower cascodes less than
+   the 0.1 V they need at the low end of the range, so the two requirements need another input
+   stage.
+
+Threshold spread above its budget
+   With the larger current of the input devices the random threshold spread at typ is 0.058 to 0.087
+   lsb, above the 0.08 lsb budget for three of the seven thresholds, and the DNL row reads 0.37 lsb
+   against 0.22 lsb before. The row is met. Referred to the input, the copy mismatch grows with the
+   input-device current, and longer copies do not fit the headroom at slow_hot.
+
+Outer thresholds 2.4 % inside their places at slow_cold
+   With the copies at 1/3 the 1.042 uA sink unit was first set by width, a 1.2 um diode unit against
+   1 um sinks, and at slow_cold the outer thresholds came 0.072 lsb inside their places. The sinks
+   run in weak inversion, where narrow devices do not scale with drawn width. The ratio is now set
+   by length, 1 um by 14.5 um sinks against 1 um by 12 um diode units.
+
+Modulator power 2.56 mW at typ
+   Open. The power bench reads 2.56 mW at typ against 2.5 mW, up from 2.46 mW. The input devices now
+   carry the whole class-A range of integrator2's copy plus the bleed, so the seven copy pairs carry
+   9.4 uA each instead of 6.25 uA, and the comparison level needs a stiffer divider. The quantizer
+   alone draws 0.33 mW at typ in the comparator timing bench.
+
+Swapped comparator inputs passed every bench
+   The DC thresholds were found from a crossing of either sign and no bench read the thermometer
+   code. The DC bench now checks that every preamp output rises through its threshold and clocks all
+   seven comparators half an lsb above and below every threshold, counting wrong codes and bubbles.
 
 Clock generator, DAC and bias
 -----------------------------
