@@ -5,9 +5,9 @@ import numpy as np
 
 from ullsi import measure, modbench
 
-START = 6
+START = 8
 # Thue-Morse order keeps the dac's running sum within a unit or two, and keeps it apart from the state
-PATTERN = [bin(n).count("1") % 2 for n in range(30)]
+PATTERN = [bin(n).count("1") % 2 for n in range(32)]
 
 
 def msb_points(vdd):
@@ -40,7 +40,7 @@ def deck(header, netlist, vdd):
         "rsp inp 0 1meg", "csp inp 0 200f", "rsn inn 0 1meg", "csn inn 0 200f",
         "",
         "xbias vdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnq ibpq ibnd bias",
-        f"xclock vdd 0 clk {phases} clockgen",
+        f"xclock vdd 0 clk {phases} unused_p1h unused_p2h clockgen",
         "xdac vdd 0 msb ibnd inp inn link_p link_n dac",
         f"xint1 vdd 0 inp inn link_n link_p ibn1 ibp1 {phases} integrator1",
         f"xint2 vdd 0 link_p link_n qp qn ibn2 ibp2 {phases} integrator2",

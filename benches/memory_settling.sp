@@ -1,6 +1,6 @@
 memory_settling: integrator1 cell a, held-current error after a full-scale step and a dac step
 .param per=24.414n
-.param nstep=12
+.param nstep=16
 .param tstep={nstep*per}
 .param tlong=60n
 .tran 0.1n {tstep+tlong+12n} 0 0.1n uic
@@ -46,7 +46,7 @@ rmsbr msb msbr 50
 * cell under test
 ireference vdd iref 10u
 xbias vdd vss iref ibn1 ibp1 ibn2 ibp2 ibnq ibpq ibnd bias
-xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah clockgen
+xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h clockgen
 xdac vdd vss msbd ibnd inp inn l1p l1n dac
 xdut vdd vss inp inn op on ibn1 ibp1 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator1
 xload vdd vss on op l2p l2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
@@ -60,7 +60,7 @@ vqbn ibnq 0 0.6
 * reference copy
 ireferencer vdd irefr 10u
 xbiasr vdd vss irefr ibn1r ibp1r ibn2r ibp2r ibnqr ibpqr ibndr bias
-xclockr vdd vss clkr q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah clockgen
+xclockr vdd vss clkr q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah q1h q2h clockgen
 xdacr vdd vss msbr ibndr inrp inrn l1rp l1rn dac
 xref vdd vss inrp inrn orp orn ibn1r ibp1r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator1
 xrload vdd vss orn orp lr2p lr2n ibn2r ibp2r q1 q1b q2 q2b q1a q1ab q2a q2ab q1ah q2ah integrator2
@@ -79,7 +79,7 @@ save vdd p1ah q1ah @n.xdut.xmmap.nsg13_lv_nmos[ids] @n.xdut.xmman.nsg13_lv_nmos[
 + @n.xref.xmmap.nsg13_lv_nmos[ids] @n.xref.xmman.nsg13_lv_nmos[ids]
 run
 let per = 24.414e-9
-let tstep = 12*per
+let tstep = 16*per
 let tprev = tstep - per
 meas tran vdd_level find v(vdd) at=$&tstep
 let half = vdd_level/2

@@ -28,6 +28,8 @@ LOOPS = [
      [("XMKp", 1), ("XMKn", 1)], [1, 1]),
     ("integrator1 dump loop, side p", "integrator1", 2, [("XMDp", 1)], [1]),
     ("integrator2 dump loop, side p", "integrator2", 1, [("XMDp", 1)], [1]),
+    ("integrator1 cross-copy loop", "integrator1", 1, [("XMXn", 1)], [1]),
+    ("integrator2 cross-copy loop", "integrator2", 2, [("XMXn", 1)], [1]),
 ]
 
 BOOSTED_LEVEL = 1.5

@@ -257,56 +257,22 @@ Operating point of the clock generator failed at slow_cold
    the supply from zero, which also gives the start-up time.
 
 Clocks drew 0.72 mW at typ, and the boosted rail reached 1.69 V at ss, 1.32 V, -40 C
-   The pump always ran at full strength and a shunt burned what the load did not take, so at 1.32 V
-   the shunt ran out of range. Only p1ah and p2ah are boosted now, the pump is sized for their load,
-   and a comparator skips pump cycles. At ss, 1.32 V and -40 C the highest level from power-up is now
-   1.62 V.
+   Open. The pump always runs at full strength and a shunt burns what the load does not take, so at
+   1.32 V the shunt runs out of range. The pump order is wrong too: the transfer switch closes before
+   the plate has risen and stays closed after it falls, so about 0.7 pC an edge flows back, and the
+   rail can stall near 0.6 V at start-up at slow_cold because the level shifters run from vddh.
 
-Pump transfer switch closed before the plate rose and stayed closed after it fell
-   The transfer switch was driven from the main phase and the plate from the early one, so about
-   0.7 pC an edge flowed back from vddh at slow_cold, and the trapezoidal retry of the whole loop rang
-   above 1.65 V. The plate now follows the main phase, the transfer switch closes only once the plate
-   node itself is half up, and it opens with the early phase, one RC advance before the plate falls.
-   The precharge switch closes during the other phase's advanced phase. The top plate still rises to
-   about 2.0 V for the level shifter's delay, where the transfer PMOS, its gate at vddh, conducts as a
-   diode. No gate oxide on that node sees more than about 0.6 V.
-
-Boosted rail stalled near 0.6 V at start-up at slow_cold
-   The level shifters run from vddh, and the non-overlap loop waited for the boosted phases, so every
-   phase stayed put while vddh crept up. The non-overlap loop now senses vdd-level phases only, and a
-   small start-up pump on the vdd-domain clock (a 0.2 pF capacitor between an NMOS diode from vdd and a
-   PMOS diode into vddh) lifts vddh to about 1 V before the level shifters are needed. From a 1.5 us
-   supply ramp the rail settles 0.31 us after the supply reaches 90 % at typ and 0.85 us at slow_cold.
-
-Boost figure read solver ringing and a lighter load
-   The first bench took the largest value at every time point of a trapezoidal run and looked at
-   periods 24 to 36 with 250 fF loads. The bench now runs gear from a supply ramp, loads each phase with
-   kit switch gates, and takes the largest rail and boosted-phase level from time zero.
-
-Rail 0.1 V low at slow_cold with 0.8 pF pump capacitors
-   In the first transient of the skipping pump the rail averaged 1.42 V with 190 mV of ripple at
-   slow_cold, because two 0.8 pF cycles a period barely covered the rail's load. The pump capacitors
-   are now 1.2 pF and the reservoir 40 pF.
-
-Boosted level 1.42 V at slow_hot
-   Open. The skipping regulator leaves about 55 mV of ripple, and its trip falls by about 20 mV from
-   -40 C to 125 C, so the plateau of p1ah and p2ah drops to 1.42 V at slow_hot and slow_cold's rail to
-   1.45 V. Raising the trip is not possible because ss, 1.32 V and -40 C already reach 1.62 V. Less
-   ripple (a comparator with more gain at 1.08 V, smaller pump cycles) or a trip with less supply
-   dependence would give the room.
-
-Clock power above its 0.15 mW share
-   Open. With the agreed loads (30 switch gates of 10 um by 0.3 um and 40 fF of wire on every plain
-   phase) the gates alone take about 0.32 mW at typ, twice the share. The generator itself, pump and
-   regulator included, takes about 0.11 mW.
-
-Advance of 0.26 ns at fast_cold
-   The 11 kOhm advance resistor was too short at the best-case resistor corner. It is now 18 kOhm.
-
-Rail trip spread 0.33 V over the process corners
-   A trip set by one PMOS source-gate drop scaled by 2.9 follows the threshold one for three. Part of
-   vdd is now fed into the sense divider, which lowers the scale to about 1.75, so the trip spreads
-   0.19 V from ss to ff at a fixed supply (1.48 to 1.59 V at ss, 1.26 to 1.44 V at ff in DC).
+   A generator that boosts only p1ah and p2ah was built and set aside. Its pump (two 1.2 pF halves,
+   a 40 pF reservoir) skipped cycles on a comparator's word sampled by two flip-flops, its transfer
+   switch closed only once the plate node was half up, a small pump on the vdd-domain clock started
+   the rail, and its advance resistor was 18 kOhm. On its own bench, from a 1.5 us supply ramp with
+   switch-gate loads, it held the boosted level at 1.46 to 1.62 V at the four corners and at ss,
+   1.32 V, -40 C, kept 0.41 ns of non-overlap and 0.40 ns of advance, started in 0.13 to 0.85 us,
+   and drew 0.44 mW at typ, 0.32 mW of it in the loads. In the whole modulator at typ it stopped the
+   transient twice, at 0.555 us and at 2.38 us, with the time step at its floor and "trouble with
+   node clk", away from every clock edge. The comparator output is a slow analog node that drives a
+   standard-cell inverter and two flip-flops, which is the likely cause. It needs a comparator with a
+   decisive output (hysteresis, or a clocked latch) before it can replace the first generator.
 
 DAC current 4.2 % high
    The tail transistors sat at about 0.65 V of drain voltage against 0.5 V at the reference. A cascoded

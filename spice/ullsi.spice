@@ -6,7 +6,8 @@
 xbias vdd vss iref ibn_int1 ibp_int1 ibn_int2 ibp_int2 ibn_q ibp_q ibn_dac bias
 
 * clocks
-xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah clockgen
+* p1h and p2h are boosted outputs of the clock generator that no cell uses any more
+xclock vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h clockgen
 
 * integrators
 * integrator1's copy is crossed into integrator2, so that u1 enters with +alpha while the dac enters with -beta
@@ -21,7 +22,7 @@ xdac vdd vss therm3 ibn_dac inp inn link_p link_n dac
 
 * estimated wiring
 xwires vss inp inn link_p link_n qp qn therm3
-+ p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah
++ p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h
 + ibn_int1 ibp_int1 ibn_int2 ibp_int2 ibn_q ibp_q ibn_dac wireload
 
 .ends ullsi

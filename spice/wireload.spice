@@ -3,7 +3,7 @@
 * and extracted carries its own share, and its wires here go
 
 .subckt wireload vss inp inn link_p link_n qp qn msb
-+ p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah
++ p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h
 + ibn_int1 ibp_int1 ibn_int2 ibp_int2 ibn_q ibp_q ibn_dac
 
 * pins to integrator1 and the dac, 150 um
@@ -32,6 +32,8 @@ cp2a p2a vss 40f
 cp2ab p2ab vss 40f
 cp1ah p1ah vss 40f
 cp2ah p2ah vss 40f
+cp1h p1h vss 40f
+cp2h p2h vss 40f
 
 * bias lines, 200 to 300 um
 cbn1 ibn_int1 vss 25f
