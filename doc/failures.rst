@@ -107,15 +107,16 @@ Comparison nodes too slow with filter capacitors
    phases. The capacitors were removed. With 60 kOhm loads alone the nodes settle within 5 ns, and
    the kickback with ideal phases is 0.54 % of an lsb.
 
-Wrong decisions after a 3 lsb step at slow_hot
-   Open. On the clock generator's phases at slow_hot, comparator 3 decides wrongly at 1 % of an lsb
-   when the input steps by 3 lsb the other way one period before, and comparator_timing has no
-   figure there. The input devices sit up to 0.12 V into triode at slow_hot, which lowers the
-   follower's loop gain, and the gate node settles with a tail of about 5 ns after it slews at the 5
-   uA of its cascode bias. Doubling that bias, with cascodes twice as wide, did not help in a test
-   deck. Taking the input devices out of triode at slow_hot leaves the follower cascodes less than
-   the 0.1 V they need at the low end of the range, so the two requirements need another input
-   stage.
+Slow settling after a 3 lsb step at slow_hot
+   While the threshold sink units were still set by width, comparator 3 decided wrongly at slow_hot
+   on the clock generator's phases, at 1 % of an lsb one period after a 3 lsb step the other way.
+   The input devices sit up to 0.12 V into triode at slow_hot, which lowers the follower's loop
+   gain, and the gate node settled with a tail of about 5 ns after slewing at the 5 uA of its
+   cascode bias. Doubling that bias, with cascodes twice as wide, did not help in a test deck. With
+   the sinks set by length the decisions at slow_hot are right, but the comparison voltage still
+   drifts by 0.19 % of an lsb per ns at the latch, against 0.02 to 0.04 % at the other corners, so
+   the margin there is small. Taking the input devices out of triode at slow_hot would leave the
+   follower cascodes less than the 0.1 V they need at the low end of the range. Open.
 
 Threshold spread above its budget
    With the larger current of the input devices the random threshold spread at typ is 0.058 to 0.087
