@@ -149,7 +149,9 @@ the pending list.
        rail reaches 1.67 to 1.69 V, above the 1.65 V gate limit.
      - high
      - Only the memory-gate switches are boosted (the pins take PMOS switches), the pump is sized for its
-       load and regulated by skipping pump cycles, and the rail aims at about 1.55 V.
+       load and regulated by skipping pump cycles, and the rail aims at about 1.55 V. Open: the pins now
+       take PMOS switches, but the skip-regulated generator stopped the whole-loop transient and was set
+       aside, so the first generator still drives the loop.
      - clock_phases with its clock-power figure, power_typ, and the boost_rail_high_supply row at
        slow_cold with 1.32 V
    * - F5
@@ -158,14 +160,16 @@ the pending list.
        falls 0.4 ns before p1ah rises, and the trapezoidal retry rings above 1.65 V.
      - high
      - Plate up, transfer on, transfer off, plate down, precharge, with slower edges on the wide
-       switches. modulator_dc runs on one solver setting and fails when it stops.
+       switches. modulator_dc runs on one solver setting and fails when it stops. Open with the first
+       generator (see F4).
      - modulator_dc at slow_cold on its first solver
    * - F6
      - The boosted rail can stall at start-up. At slow_cold vddh crept from 0.556 to 0.617 V over periods
        3 to 5 with every phase stuck, because the level shifters run from vddh.
      - medium
-     - A start-up path into vddh driven from the vdd domain.
-     - start-up figure of clock_phases with a slow supply ramp, at every corner
+     - A start-up path into vddh driven from the vdd domain. Open with the first generator (see F4).
+     - start-up figure of clock_phases with a slow supply ramp, at every corner (comes with the new
+       generator)
    * - F7
      - With a gain of one from the tracking cell to the sinks, the common-mode track loops sit at 0 dB by
        construction, so their margins say nothing, and the loops with no crossing at slow_hot are those.
@@ -229,7 +233,9 @@ the pending list.
      - boost_peak took the largest value of every time point, so it read 1.72 V of trapezoidal ringing,
        and boost_rail looked at periods 24 to 36 with loads 32 mV lighter than the loop's.
      - low
-     - Largest level from time zero with the real loads, from a gear run.
+     - Largest level from time zero with the real loads, from a gear run. Done in modulator_dc (one
+       gear run, no trapezoidal retry); the clock_phases bench of the first generator still reads
+       periods 24 to 36.
      - clock_phases, modulator_dc
    * - F16
      - Integrator1's thermal noise alone allows 51.3 dB at -6 dBFS at typ and 53.5 dB at slow_hot against

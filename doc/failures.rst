@@ -97,10 +97,30 @@ Noise of integrator1 short of 57 dB
    the 0 dBFS peak gate leave it no more at slow_hot, and the memory transistors give about 36 % of the
    noise. A two-pole track loop was not built.
 
-Memory settling 0.47 % at slow_cold against 0.1 %
-   Open. The first cut read 0.46 %. The wider memory (48 um) and its 0.54 pF capacitor were chosen for
-   noise and leak, and the track loop settles with a slow tail at slow_cold. The bench still drives
-   the cell from pulse sources.
+Memory settling 6.9 % at slow_cold against 0.1 %
+   Open. With ideal pulse phases the redesigned cell read 0.47 % at slow_cold (the first cut 0.46 %).
+   On the clock generator's phases, with the dac turning over in the same period as a 20 uA input step
+   (a 40 uA step of the held current) and the pins dumped in phi2, it reads 6.87 %, and the held
+   current overshoots the fully settled one. The wider memory (48 um) and its 0.54 pF capacitor were
+   chosen for noise and leak, the differential track loops have only 51 to 58 degrees of margin, and
+   the fold cascode gate (casc_p) is held by a weak diode and 0.6 pF, so a kick there recovers slowly.
+   Which of these sets the error is not yet separated.
+
+Track-loop margin 51 to 58 degrees in integrator1
+   Open. The stability bench cuts each loop inside the supplied netlist and closes it again through
+   Tian's two injections. The differential track loops of integrator1 cross at 112 to 140 MHz with
+   56 to 58 degrees at typ and 51.5 degrees at slow_cold, against 60. Integrator2's track loops keep
+   69 to 71 degrees at typ and the dump loops 74 and 88 degrees. The common-mode amplifier loops stay
+   4.8 to 5.9 dB below unity gain at every frequency (a gain of one by design, less the sense losses),
+   so no phase margin applies to them, and the cross-copy loops stay more than 40 dB below unity.
+
+Input pins move 154 mV at the sampling instants
+   Open. Judged at the phi1 sampling instants, the first cut's pins moved 17.5 mV over the DC window
+   at typ. The redesigned input switch, a 4 um by 0.5 um PMOS on p1b with no boost, carries the pin
+   current (the input, the dac's 25 uA and the pin source) through roughly 3 kOhm (estimated from
+   its overdrive, not simulated), so the pin follows d by about 150 mV (modulator_dc at typ,
+   154 mV). By the same estimate the 1 MOhm source takes about 0.3 %FS of the DC result. Holding the pin within 20 mV needs about 400 Ohm, a PMOS near 30 um by 0.5 um, or the
+   boosted NMOS switch of the first cut.
 
 Integrator2 headroom 48 mV at slow_hot
    Open. Integrator2 is integrator1 at half the current, with its own pin common-mode source

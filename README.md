@@ -30,34 +30,16 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 
 ## Results
 
-All figures come from the run of `.ci/run` on a clean clone of commit 56ac4a1 on 19 December 2026
-(its `signoff run signoff/ullsi.toml`), on the schematics of every block (transistors; no layout is
-drawn yet). A figure that misses its limit is
-listed in `signoff/pending` with its reason.
+The table is written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the sign-off
+in the run of `.ci/run` named below, on the schematics of every block (transistors with estimated
+wire loads; no layout is drawn yet). A row that misses its limit is listed in `signoff/pending` with
+its reason, and CI prints that list.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Met |
-|---|---|---|---|---|---|---|
-| DC error at +0.5 FS (dc_typ, dc), %FS | ±2 | -2.39 | -4.98 | no figure | -1.75 | no |
-| first-integrator leak (int1_leak), % | ≤ 1 | 1.42 | 4.80 | 1.42 | 1.04 | no |
-| memory settling (memory_settling), % | ≤ 0.1 at slow_cold | | | 0.082 | | yes |
-| quantizer DNL, mean + 3σ of 30 samples, LSB | ≤ 0.5 | 0.22 | | | | yes |
-| overload recovery, periods | ≤ 20 | 0 | 0 | 38 | 9 | no |
-| power, mW | ≤ 2.5 at typ | 2.46 | | | | yes |
-| least phase margin (loop_stability), deg | ≥ 60 | 65.4 | no figure | 65.0 | 61.1 | no |
-| SNDR at -6 dBFS (model) | ≥ 56 dB | not built | | | | no |
-| model agreement | ±0.5 %FS | not built | | | | no |
-| boosted phase peak (boost_peak), V | ≤ 1.65 | 1.57 | 1.56 | no figure | 1.50 | no figure at slow_cold |
-| input pin excursion, mV | ≤ 20 | 338 | 486 | no figure | 272 | no |
-| comparator decision at 1 % of Δ, ns | ≤ 1.5 at slow_cold | | | 0.94 | | yes |
-| DAC current against 25 µA, % | ±1 | 0.33 | 0.83 | -0.76 | 0.46 | yes |
+RESULTS_TABLE
 
-At slow_cold the whole-loop transient stops on a time step, so the rows of the modulator bench have
-no figure there.
-
-The longest bench is modulator_dc, 1817 s of CPU at fast_cold on one thread, and the whole of
-`.ci/run` took 34 minutes on 8 cores.
-
-![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
+Rows printed without a figure at a corner did not run there (a row limited to fewer corners) or gave
+no figure (see `signoff/pending`). The integrator1 configuration runs int1_leak again on integrator1
+alone and is open only because no layout exists yet.
 
 ## Use
 
@@ -75,9 +57,10 @@ pending list, `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells (integrator1, integrator2, qfront, comparator, dac, bias, clockgen) |
+| xschem/ | leaf cells (integrator1, integrator2, qfront, comparator, dac, bias, clockgen); the two integrators are written by `integrators.py` |
 | spice/ | the quantizer and the whole modulator, and the estimated wire loads |
-| benches/ | ngspice decks and the command benches |
-| ullsi/ | error-correction model and measurement code (Python) |
+| benches/ | ngspice decks and the command benches; `crossed/` holds the crossed-corner configuration of `make crossed` |
+| ullsi/ | error-correction model and measurement code (Python): raw files, sinc2, SNDR, the leak fit, Tian's loop gain |
+| tests/ | unit tests of the measurement code, and `faults/`, the planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review and design failures |
