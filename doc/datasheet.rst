@@ -38,14 +38,16 @@ Blocks
    * - Cell
      - Contents
    * - integrator1
-     - fully differential SI integrator, J1 = 100 µA; two memory cells a and b per side share one
-       folded-cascode fold node, 600 fF MIM memory capacitors, proportional common-mode feedback
-       from the tracking cell to the fold sinks, pins on held fold nodes with a dump branch in φ2,
-       output copy at 1/4
+     - fully differential SI integrator, J1 = 100 µA; two memory cells a and b per side (48 µm by 2 µm,
+       0.54 pF MIM) share one fold node, which a fold source of 2.32 J and a fold cascode placed from
+       the supply hold; a single sink at 0.2 J with a small cross copy of the other side that cancels
+       its output conductance, common-mode feedback of gain one from one-eighth copies of the tracking
+       cells, unboosted PMOS pin and dump switches, a dump branch in φ2, output copy at 1/4
    * - integrator2
      - the same at J2 = 50 µA, a tracking in φ2, output copy at 1/2 to the quantizer
    * - qfront
-     - flipped followers at the inputs, seven state copies per side at 2/5, threshold sinks from IREF
+     - flipped followers at the inputs with a bleed, seven state copies per side at 1/3, threshold
+       sinks from IREF whose ratio is set by length
    * - comparator
      - resistively loaded preamp, StrongARM latch on the fall of φ1, NOR SR latch
    * - dac
@@ -54,46 +56,139 @@ Blocks
      - cascoded 10 µA sources and sinks from IREF, no self-biased loop
    * - clockgen
      - non-overlapping and advanced phases from kit standard cells, a charge-pumped rail held by a
-       shunt regulator for the boosted phases
+       shunt regulator for the boosted phases; only p1ah and p2ah (the memory-gate switches) are used
 
 Characteristics
 ---------------
 
-Figures are from the sign-off in the run of .ci/run on commit 56ac4a1, 19 December 2026, on the schematics (transistors, estimated wire
-loads, no layout). The table of every row at every corner is in the README.
+Figures are from the sign-off in the run of .ci/run on a clean clone of commit 64e0298, 20 December
+2026, on the schematics (transistors, estimated wire loads, no layout). The least and greatest figure
+are over typ, slow_hot, slow_cold and fast_cold unless a condition is given. The table of every row at
+every corner is in the README.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - Value
+     - Least
+     - Greatest
+     - Limit
    * - DC error at +0.5 FS, corrected and sinc2-averaged over 200 periods
      - typ
-     - -2.39 %FS (limit ±2 %FS, not met)
+     - +1.13 %FS
+     - +1.13 %FS
+     - ±2 %FS
+   * - DC error at +0.5 FS
+     - all corners
+     - -5.35 %FS (slow_hot)
+     - +2.20 %FS (slow_cold)
+     - ±2 %FS, not met
+   * - First-integrator leak, int1_leak bench
+     - all corners
+     - 0.33 %
+     - 0.85 %
+     - 1 %
+   * - First-integrator leak fitted in the running loop
+     - all corners
+     - -1.57 % (slow_cold)
+     - +1.09 % (slow_hot)
+     - 1 %, not met
    * - Supply power
      - typ, +0.5 FS
-     - 2.46 mW
-   * - First-integrator leak
-     - typ / slow_hot
-     - 1.42 % / 4.80 %
+     - 2.44 mW
+     - 2.44 mW
+     - 2.5 mW
    * - Quantizer DNL, mean + 3 sigma of 30 mismatch samples
      - typ
-     - 0.22 LSB
-   * - Memory-cell error 10 ns after a 20 uA step
+     - 0.36 LSB
+     - 0.36 LSB
+     - 0.5 LSB
+   * - Memory-cell error after a 20 µA step with the dac step
      - slow_cold
-     - 0.082 %
-   * - Boosted phase level
+     - 6.87 %
+     - 6.87 %
+     - 0.1 %, not met
+   * - Overload recovery after 1.2 FS
+     - typ, slow_hot, fast_cold
+     - 0 periods
+     - 6 periods
+     - 20 periods, no figure at slow_cold
+   * - Least phase margin of the track, common-mode and dump loops
      - all corners
-     - 1.47 V to 1.60 V
+     - 51.5 deg
+     - 59.5 deg
+     - 60 deg, not met
+   * - Noise-limited SNR of integrator1 at -6 dBFS, noise at 125 C (estimate from .noise)
+     - all corners
+     - 53.2 dB
+     - 54.1 dB
+     - 57 dB, not met
+   * - Boosted phase level in the whole modulator
+     - all corners
+     - 1.50 V
+     - 1.65 V
+     - 1.65 V
+   * - Input pin movement at the phi1 sampling instants
+     - all corners
+     - 93 mV
+     - 388 mV
+     - 20 mV, not met
    * - Comparator decision at 1 % of Delta
      - slow_cold
-     - 0.94 ns
-   * - DAC current against 25 uA
+     - 1.02 ns
+     - 1.02 ns
+     - 1.5 ns
+   * - DAC current against 25 µA
      - all corners
-     - -0.76 % to +0.83 %
+     - -0.76 %
+     - +0.83 %
+     - ±1 %
+   * - DAC current, mean -/+ 3 sigma of 30 mismatch samples
+     - typ
+     - -3.9 %
+     - +5.0 %
+     - ±1 %, not met
+   * - Integrator1 input offset, mean -/+ 3 sigma of 30 mismatch samples
+     - typ
+     - -1.82 %FS
+     - +1.70 %FS
+     - ±0.2 %FS, not met
+
+DC budget
+---------
+
+The DC result at +0.5 FS carries the leak of integrator1 one for one, the error of D against IREF
+(a 1 % error reads 0.5 %FS), the input offset, and the current that the 1 MOhm source takes from the
+pins. The budget and the figures of the same sign-off are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - Figure
+   * - Leak of integrator1 in the loop
+     - 0.5 %FS (1 %FS at the leak row)
+     - -0.86 % at typ, which reads +0.86 %FS; -1.57 % at slow_cold, +1.09 % at slow_hot (loop_leak_pct)
+   * - D against IREF
+     - 0.5 %FS
+     - +0.33 % at typ, which reads +0.17 %FS; -3.9 to +5.0 % at mean -/+ 3 sigma of mismatch (dac_mismatch)
+   * - Input offset
+     - 0.2 %FS
+     - +0.03 %FS at typ; -1.82 to +1.70 %FS at mean -/+ 3 sigma of mismatch (int1_offset)
+   * - 1 MOhm source at the pins
+     - 0.1 %FS
+     - not measured apart; the pins move 93 to 388 mV at the sampling instants (pin_excursion)
+   * - sinc2 average over 200 periods
+     - 0.05 %FS
+     - not measured apart
+   * - Total
+     - 1.35 %FS (1.85 %FS at the leak row)
+     - +1.13 %FS at typ, -5.35 to +2.20 %FS over the corners (modulator_dc)
 
 .. figure:: plots/modulator_dc_typ.png
 
-   Quantizer codes and the running sinc2 estimate of the corrected output at +0.5 FS (10 uA), typ,
-   from the modulator_dc run of that sign-off (made by doc/plots.py from its raw file).
+   Quantizer codes and the running sinc2 estimate of the corrected output at +0.5 FS (10 µA), typ,
+   from a modulator_dc run at typ on the netlists of commit 64e0298 (made by doc/plots.py from its
+   raw file).

@@ -123,6 +123,9 @@ the pending list.
      - high
      - Integrator1 leak at most 1 % in the loop at every corner, aiming at 0.5 %. int1_leak runs on the
        clock generator's phases, over the loop's state range and with the loop's solver settings.
+       Integrator1 was redesigned (a single sink with a cross copy): 0.33 to 0.85 % on int1_leak and
+       -1.57 to +1.09 % in the loop. The cross copy overcompensates at small states, so slow_cold's
+       loop leak is still above 1 %.
      - int1_leak at every corner, and loop_leak_pct, which modulator_dc fits from the held currents of
        both memory cells
    * - F2
@@ -132,7 +135,9 @@ the pending list.
        12.8 µA at slow_cold at +0.5 FS and to 0.1 µA in overload.
      - high
      - Common-mode current within 2 % of J at every corner, with matched drain voltages in the sense and
-       sink mirrors. Both integrators carry their 0 dBFS states (3.2 D and 3.45 D) with margin.
+       sink mirrors. Both integrators carry their 0 dBFS states (3.2 D and 3.45 D) with margin. Cell
+       currents now within -1 % to +2 % of J in the loop; integrator2 reaches 36 to 39 µA of the 43 µA
+       that 3.45 D needs (open).
      - cell-current figures of both integrators in int1_leak and in modulator_dc, at every corner
    * - F3
      - At slow_hot the fold sources sit 49 to 63 mV in triode in every state, because the fold node is
@@ -141,7 +146,7 @@ the pending list.
      - high
      - Fold node placed from the supply side, and room for the sink stack. Every device of both stacks
        at least 50 mV out of triode at the 0 dBFS peak and at the low-side state, at slow_hot and
-       slow_cold.
+       slow_cold. Done for integrator1 (60 mV at slow_hot); integrator2 keeps 48 mV there (open).
      - int1_leak headroom figure over both stacks and both states, at every corner
    * - F4
      - The pump always runs at full strength and a shunt burns what the load does not take. Clocks draw
@@ -190,7 +195,8 @@ the pending list.
        looked. memory_settling used ideal pulses and left out the pin kick and the DAC step.
      - medium
      - memory_settling on the clock generator's phases, with the pin kick and the DAC step, printing its
-       figure at every corner (the row stays at slow_cold).
+       figure at every corner (the row stays at slow_cold). The bench now reads 6.87 % at slow_cold
+       (open).
      - memory_settling
    * - F10
      - The quantizer inputs are not held. qp - qn follows the integrator2 state by up to 0.40 V at the
@@ -220,14 +226,15 @@ the pending list.
        node in phi1 only, so their mismatch is an input offset.
      - medium
      - 30 fixed-seed samples of D and of integrator1's input offset, each a row, and a DC budget table
-       in the datasheet.
+       in the datasheet. D reads -3.9 to +5.0 % and the offset -1.82 to +1.70 %FS at mean -/+ 3 sigma (open).
      - dac_mismatch and int1_offset rows, 30 samples each
    * - F14
      - pin_excursion judged the peak-to-peak over both phases, but the cell samples at the end of phi1.
        At the sampling instant the pins move 0.3 mV over the last 2.5 ns.
      - low
      - The row keeps its 20 mV limit and judges each pin at the phi1 sampling instants over the window.
-       The phi2 swing enters memory_settling as the pin kick.
+       The phi2 swing enters memory_settling as the pin kick. On this measure the redesigned input
+       switch lets the pins move 93 to 388 mV (open).
      - modulator_dc
    * - F15
      - boost_peak took the largest value of every time point, so it read 1.72 V of trapezoidal ringing,
@@ -243,5 +250,6 @@ the pending list.
      - high
      - Integrator1 sized against one budget of headroom, leak, settling and noise: fold and sink currents
        as small as the track loop allows, the fold source at the largest voltage that the stack leaves,
-       the longest tau that settling allows.
+       the longest tau that settling allows. Open: 53.2 to 54.1 dB after the redesign, without a
+       two-pole track loop.
      - int1_noise at every corner, noise at 125 C, a row of at least 57 dB

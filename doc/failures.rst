@@ -321,11 +321,11 @@ Whole-loop transient too slow for the sign-off
    find the operating point), about 8.5 s a period at typ.
 
 Time step stopped at slow_cold
-   With KLU at reltol 1e-3 the transient stops with the time step at its floor near node vdd, at
-   slow_cold for both gear and trapezoidal integration, and once at slow_hot with gear. Feeding vdd
-   through 0.5 Ohm and a 200 pF bypass made it worse; the supply source now drives vdd directly, and
-   the modulator bench retries with trapezoidal integration. Open at slow_cold, where the default
-   solver would need about 75 minutes, so the dc row has no figure there.
+   With KLU at reltol 1e-3 the first cut's transient stopped with the time step at its floor near node
+   vdd at slow_cold, for both gear and trapezoidal integration. Feeding vdd through 0.5 Ohm and a
+   200 pF bypass made it worse, so the supply source drives vdd directly. The modulator bench now runs
+   one solver setting and fails when it stops. With the redesigned integrators modulator_dc finishes
+   at every corner, but the overload run still stops at slow_cold (node iref, at 1.9 us). Open.
 
 DC error at typ, -2.39 %FS against ±2 %FS
    Open. The attempts so far, each on the whole modulator at typ:

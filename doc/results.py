@@ -6,6 +6,15 @@ from collections import defaultdict
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 
 
+def span(found):
+    """One figure, or the least and greatest of several (a bench that prints one a loop)."""
+    if not found:
+        return ""
+    if len(found) == 1:
+        return f"{found[0]:.4g}"
+    return f"{min(found):.4g} to {max(found):.4g}"
+
+
 def table(path):
     values = defaultdict(dict)
     units, netlists, order = {}, {}, []
@@ -20,9 +29,8 @@ def table(path):
     lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Mismatch | Netlist |",
              "|---" * (len(CORNERS) + 4) + "|"]
     for row in order:
-        cells = [" to ".join(f"{v:.4g}" for v in values[row].get(c, [])) for c in CORNERS]
-        spread = "; ".join(f"{where}: " + " to ".join(f"{v:.4g}" for v in found)
-                           for where, found in values[row].items() if where not in CORNERS)
+        cells = [span(values[row].get(c, [])) for c in CORNERS]
+        spread = "; ".join(f"{where}: {span(found)}" for where, found in values[row].items() if where not in CORNERS)
         lines.append(f"| {row} | {units[row]} | " + " | ".join(cells)
                      + f" | {spread} | {', '.join(sorted(netlists[row]))} |")
     return "\n".join(lines)

@@ -30,16 +30,50 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 
 ## Results
 
-The table is written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the sign-off
-in the run of `.ci/run` named below, on the schematics of every block (transistors with estimated
-wire loads; no layout is drawn yet). A row that misses its limit is listed in `signoff/pending` with
-its reason, and CI prints that list.
+The table was written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the run of
+`.ci/run` on a clean clone of commit 64e0298 on 20 December 2026 (SIGNOFF OPEN, 54 minutes on 8
+cores), on the schematics of every block (transistors with estimated wire loads; no layout is drawn
+yet). The limits are in `signoff/ullsi.limits.toml` and `signoff/ullsi.toml`. A row that misses its
+limit is listed in `signoff/pending` with its reason, and CI prints that list.
 
-RESULTS_TABLE
+| Row | Unit | typ | slow_hot | slow_cold | fast_cold | Mismatch | Netlist |
+|---|---|---|---|---|---|---|---|
+| dc_typ | %FS | 1.125 |  |  |  |  | schematic |
+| dc | %FS | 1.125 | -5.35 | 2.2 | -0.0125 |  | schematic |
+| int1_leak | % | 0.4429 | 0.7946 | 0.8515 | 0.3285 |  | schematic |
+| int1_leak_stretch | % | 0.4429 | 0.7946 | 0.8515 | 0.3285 |  | schematic |
+| memory_settling | % |  |  | 6.872 |  |  | schematic |
+| quantizer_dnl | LSB |  |  |  |  | typ, 3sigma of 30 samples: -0.05114 to 0.3562 | schematic |
+| power_typ | mW | 2.441 |  |  |  |  | schematic |
+| loop_stability | deg | 56.29 to 88.06 | 59.54 to 89.83 | 51.49 to 88.82 | 53.9 to 85.95 |  | schematic |
+| int1_noise | dB |  |  |  |  | typ temp=125: 53.61; slow_hot temp=125: 54.05; slow_cold temp=125: 54.05; fast_cold temp=125: 53.21 | schematic |
+| memory_settling_every_corner | % | 0.3706 | 1.839 | 6.872 | 0.5309 |  | schematic |
+| boost_peak | V | 1.577 | 1.564 | 1.649 | 1.502 |  | schematic |
+| pin_excursion | mV | 154.4 | 388.1 | 201.6 | 93.21 |  | schematic |
+| boost_rail | V | 1.545 | 1.506 | 1.601 | 1.484 |  | schematic |
+| boost_rail_high_supply | V |  |  |  |  | slow_cold vdd=1.32: 1.69 | schematic |
+| nonoverlap | ns | 0.739 | 1.207 | 1.267 | 0.461 |  | schematic |
+| advance | ns | 0.3176 | 0.3859 | 0.4089 | 0.2602 |  | schematic |
+| quantizer_code | codes | 0 | 0 | 0 | 0 |  | schematic |
+| quantizer_bubbles | codes | 0 | 0 | 0 | 0 |  | schematic |
+| quantizer_direction | thresholds | 0 | 0 | 0 | 0 |  | schematic |
+| quantizer_input_hold | mV | 2.806 | 2.836 | 3.058 | 3.028 |  | schematic |
+| comparator_margin | ns | 0.478 | 0.6663 | 0.5559 | 0.3224 |  | schematic |
+| comparator_drift | %/ns | 0.01954 | 0.1914 | 0.05593 | 0.0187 |  | schematic |
+| comparator_decision | ns |  |  | 1.017 |  |  | schematic |
+| comparator_kickback | % | 0.4809 | 0.4635 | 0.479 | 0.6397 |  | schematic |
+| dac_accuracy | % | 0.3301 | 0.828 | -0.7573 | 0.4614 |  | schematic |
+| dac_mismatch | % |  |  |  |  | typ, 3sigma of 30 samples: -3.918 to 4.989 | schematic |
+| int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: -1.815 to 1.699 | schematic |
+| dac_switching | ns | 0.3828 | 0.417 | 0.4218 | 0.3717 |  | schematic |
 
-Rows printed without a figure at a corner did not run there (a row limited to fewer corners) or gave
-no figure (see `signoff/pending`). The integrator1 configuration runs int1_leak again on integrator1
-alone and is open only because no layout exists yet.
+A blank cell is a corner that the row does not name. overload_recovery is missing from the table,
+because one of its runs gave no figure: 6 periods at typ and fast_cold, 0 at slow_hot, and at
+slow_cold the whole-loop transient stops on a time step. int1_noise runs at 125 C at every corner.
+The integrator1 configuration runs int1_leak again on integrator1 and is open only because no layout
+exists yet. The longest bench is modulator_dc at slow_cold, 2297 s of CPU on one thread.
+
+![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
 ## Use
 
@@ -47,6 +81,7 @@ Two commands, each of which installs the Python packages it needs on a fresh mac
 
     make          # netlists the schematics and runs the modulator at +0.5 FS at typ
     make test     # unit tests and the whole sign-off of every configuration in signoff/
+    make crossed  # the short block benches at the crossed corners, outside CI
 
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and `signoff` must be on the machine. `signoff`
 is the project's sign-off tool and is needed for `make` and `make test`. Its last line is the verdict,
