@@ -226,8 +226,8 @@ Slow settling after a 3 lsb step at slow_hot
    follower cascodes less than the 0.1 V they need at the low end of the range. Open.
 
 Threshold spread above its budget
-   With the larger current of the input devices the random threshold spread at typ is 0.058 to 0.087
-   lsb, above the 0.08 lsb budget for three of the seven thresholds, and the DNL row reads 0.37 lsb
+   With the larger current of the input devices the random threshold spread at typ is 0.055 to 0.085
+   lsb, above the 0.08 lsb budget for two of the seven thresholds, and the DNL row reads 0.36 lsb
    against 0.22 lsb before. The row is met. Referred to the input, the copy mismatch grows with the
    input-device current, and longer copies do not fit the headroom at slow_hot.
 
