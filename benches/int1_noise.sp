@@ -61,12 +61,25 @@ id2n op 0 12.5u
 vq2p q2p 0 0.7
 vq2n q2n 0 0.7
 
+* held voltage: the gate and the capacitor plate share their charge once the gate switch opens,
+* so the output is their mean weighted by the gate capacitance and the memory capacitor
+eheldg heldg 0 xi1.gate_a_p xi1.gate_a_n 0.5
+eheldc held heldg xi1.cap_a_p xi1.cap_a_n 0.5
+rheld held 0 1g
+
 .control
 set num_threads=1
 op
 let gm = @n.xi1.xmmap.nsg13_lv_nmos[gm]
 set gmv = "$&gm"
-noise v(xi1.gate_a_p, xi1.gate_a_n) iinp dec 40 1e6 1e10 1
+let gate_c = @n.xi1.xmmap.nsg13_lv_nmos[cgg] + @n.xi1.xmop.nsg13_lv_nmos[cgg]
+let plate_c = @c.xi1.xcap.c1[capacitance]
+let weight = gate_c/(gate_c + plate_c)
+echo "gate_share = $&weight"
+alter eheldg gain = $&weight
+let weight = 1 - weight
+alter eheldc gain = $&weight
+noise v(held) iinp dec 40 1e6 1e10 1
 setplot noise1
 
 * weights of the integral: flicker cancels over the two inverting transfers of a
@@ -107,6 +120,9 @@ foreach d xmcp.nsg13_lv_pmos xmcn.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmpcn.nsg13_
   let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 foreach d xmxp.nsg13_lv_nmos xmxn.nsg13_lv_nmos xsap.nsg13_lv_nmos xsan.nsg13_lv_nmos xsbp.nsg13_lv_nmos xsbn.nsg13_lv_nmos xdap.nsg13_lv_nmos xdan.nsg13_lv_nmos xdbp.nsg13_lv_nmos xdbn.nsg13_lv_nmos xmep.nsg13_lv_nmos xmen.nsg13_lv_nmos xmes.nsg13_lv_nmos xmer.nsg13_lv_nmos xmrk.nsg13_lv_nmos xmbn.nsg13_lv_nmos xmnd.nsg13_lv_nmos xmdsp.nsg13_lv_nmos xmdsn.nsg13_lv_nmos xmdp.nsg13_lv_nmos xmdn.nsg13_lv_nmos xmop.nsg13_lv_nmos xmon.nsg13_lv_nmos xmocp.nsg13_lv_nmos xmocn.nsg13_lv_nmos
+  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
+end
+foreach d xrzap.nr1 xrzan.nr1 xrzbp.nr1 xrzbn.nr1
   let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
 end
 

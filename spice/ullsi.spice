@@ -21,7 +21,7 @@ xquant vdd vss qp qn ibn_q ibp_q p1 p1b p2 p2b therm0 therm1 therm2 therm3 therm
 xdac vdd vss therm3 ibn_dac inp inn link_p link_n dac
 
 * estimated wiring
-xwires vss inp inn link_p link_n qp qn therm3
+xwires vss inp inn link_p link_n qp qn therm3 clk iref
 + p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h
 + ibn_int1 ibp_int1 ibn_int2 ibp_int2 ibn_q ibp_q ibn_dac wireload
 

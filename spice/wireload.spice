@@ -2,9 +2,13 @@
 * metal 2 and 3 at about 0.1 fF/um over the floorplan's distances; a block that is drawn
 * and extracted carries its own share, and its wires here go
 
-.subckt wireload vss inp inn link_p link_n qp qn msb
+.subckt wireload vss inp inn link_p link_n qp qn msb clk iref
 + p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah p1h p2h
 + ibn_int1 ibp_int1 ibn_int2 ibp_int2 ibn_q ibp_q ibn_dac
+
+* clock and reference pins to the clock generator and the bias, 200 um
+cclk clk vss 20f
+ciref iref vss 20f
 
 * pins to integrator1 and the dac, 150 um
 cinp inp vss 15f

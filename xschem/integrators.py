@@ -14,10 +14,10 @@ BASE = dict(
     wrd=0.35, lrd=0.25,
     wk=60.0, lk=2.0,
     wm=48.0, lm=2.0,
-    cm=19.0,
+    cm=26.0, lz=2.0,
     wx=0.86, lx=2.0,
     wed=20.0,
-    wsi=4.0, lsi=0.5,
+    wsi=24.0, lsi=0.13, ngsi=4,
     wd=20.0, ld=2.0,
     cd=20.0, cr=20.0,
     wsw=0.5, wdum=0.25,
@@ -74,6 +74,13 @@ class Sheet:
                           f"{{name={name} model=cap_cmim w={um(side)} l={um(side)} m=1 spiceprefix=X}}")
         self.label(top, x, y - 30, True)
         self.label(bottom, x, y + 30, True)
+        self.text(note, x + 40, y + 40)
+
+    def res(self, name, a, b, w, l, x, y, note):
+        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
+                          f"{{name={name} w={um(w)} l={um(l)} model=rppd body=vss b=0 m=1 spiceprefix=X}}")
+        self.label(a, x, y - 30, True)
+        self.label(b, x, y + 30, True)
         self.text(note, x + 40, y + 40)
 
     def stack(self, x, y, devices):
@@ -143,8 +150,11 @@ def build(cell, p):
                                      "memory a, long for a low threshold"))])
         sh.stack(x0 + 1200, y0, [(m, (f"MMB{side}", "n", f"fold_{side}", f"gate_b_{side}", "vss", "vss", p["wm"] * k, p["lm"], max(2, 8 * k),
                                       "memory b"))])
-        c(f"CA{side}", f"gate_a_{side}", "vss", p["cm"], x0 + 800, y0 + 200, "memory capacitor, sets tau with the gate")
-        c(f"CB{side}", f"gate_b_{side}", "vss", p["cm"], x0 + 1200, y0 + 200, "memory capacitor")
+        sh.res(f"RZA{side}", f"gate_a_{side}", f"cap_a_{side}", 0.5, p["lz"], x0 + 600, y0 + 200,
+               "lead zero in the track loop, 60 degrees at slow_cold")
+        sh.res(f"RZB{side}", f"gate_b_{side}", f"cap_b_{side}", 0.5, p["lz"], x0 + 1000, y0 + 200, "lead zero")
+        c(f"CA{side}", f"cap_a_{side}", "vss", p["cm"], x0 + 800, y0 + 200, "memory capacitor, sets tau and the sampled noise")
+        c(f"CB{side}", f"cap_b_{side}", "vss", p["cm"], x0 + 1200, y0 + 200, "memory capacitor")
         sh.stack(x0 + 800, y0 + 400, [(m, (f"SA{side}", "n", f"high_{side}", track, f"gate_a_{side}", "vss", p["wsw"], 0.13, 1,
                                            "gate switch on the boosted early phase"))])
         sh.stack(x0 + 1200, y0 + 400, [(m, (f"SB{side}", "n", f"high_{side}", hold, f"gate_b_{side}", "vss", p["wsw"], 0.13, 1,
@@ -156,11 +166,11 @@ def build(cell, p):
         sh.stack(x0 + 1600, y0, [
             (m, (f"MPC{side}", "p", pin, "ibp", "vdd", "vdd", p["wu"] * p["npc"] * k, 1, 1,
                  f"pin common-mode source, {p['npc'] * 10 * k:g} uA")),
-            (m, (f"SI{side}", "p", f"fold_{side}", pin_on, pin, pin, p["wsi"], p["lsi"], 1,
-                 "pin to the fold node, long pmos without boost")),
+            (m, (f"SI{side}", "p", f"fold_{side}", pin_on, pin, pin, p["wsi"], p["lsi"], p["ngsi"],
+                 "pin to the fold node, wide and short so the pin stays within a few mV of it")),
         ])
-        sh.stack(x0 + 1600, y0 + 300, [(m, (f"SD{side}", "p", f"dump_{side}", pin_off, pin, pin, p["wsi"], p["lsi"], 1,
-                                            "pin to the dump outside the tracking phase"))])
+        sh.stack(x0 + 1600, y0 + 300, [(m, (f"SD{side}", "p", f"dump_{side}", pin_off, pin, pin, p["wsi"], p["lsi"], p["ngsi"],
+                                            "pin to the dump outside the tracking phase, as wide as the fold switch"))])
         sh.stack(x0 + 2000, y0, [
             (m, (f"MDF{side}", "p", f"dump_{side}", "ibp", "vdd", "vdd", p["wu"] * p["ndf"] * k, 1, 2,
                  f"dump source, {p['ndf'] * 10 * k:g} uA")),
