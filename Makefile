@@ -6,7 +6,7 @@ CELLS := integrator1 integrator2 qfront comparator dac bias clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all setup netlists test pytest signoff crossed clean
+.PHONY: all setup netlists layout test pytest signoff crossed clean
 
 all: setup netlists
 	signoff sim signoff/ullsi.toml modulator_dc --corner typ
@@ -26,6 +26,17 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	test -s $@
 
+# KLayout finds IHP's PCells through KLAYOUT_PATH
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := build/layout/integrator1.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py build/xschem/%.spice
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+	test -s $@
+
 test: pytest signoff
 
 pytest: setup
@@ -33,7 +44,7 @@ pytest: setup
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: setup netlists
+signoff: setup netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # crossed corners beside the sign-off's four, one short bench a block; outside CI
