@@ -16,7 +16,7 @@ MARGIN = 0.6       # device box to guard ring
 RING = 0.5         # guard ring width
 PITCH = 1.0        # channel track pitch
 TRACK = 0.5        # channel track width
-STRAP = 0.3        # Metal2 strap width, fits the 0.51 um strip pitch of a 0.13 um device
+STRAP = 0.29       # Metal2 strap width, fits the 0.51 um strip pitch of a 0.13 um device
 
 
 # schematic devices
@@ -41,12 +41,13 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("integrator1")
+target = top
 
 
 def box(layer, x0, y0, x1, y1, trans=pya.DTrans()):
     index = layout.layer(*layer)
     rect = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(index).insert(rect.transformed(trans))
+    target.shapes(index).insert(rect.transformed(trans))
 
 
 def square(layer, x, y, size, trans=pya.DTrans()):
@@ -61,7 +62,7 @@ def via(level, x, y):
 
 def pcell(name, params, trans):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    target.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell
 
 
@@ -225,24 +226,36 @@ ends = {key: [] for key in track_y}
 def strap(x, y, half, net):
     via(1, x, y)
     via(2, x, track_y[half, net])
-    box(METAL[2], x - 0.145, y, x + 0.145, track_y[half, net])
+    box(METAL[2], x - STRAP / 2, y, x + STRAP / 2, track_y[half, net])
     ends[half, net].append(x)
 
 
-pmos_feet, pmos_right, _ = row(pmos_groups, pya.DTrans(), 0.0)
-for x, y, net in pmos_feet:
-    strap(x, y, "upper", net)
-nmos_trans = pya.DTrans(pya.DTrans.M0, pya.DVector(0, nmos_y))
-nmos_feet, nmos_right, nmos_height = row(nmos_groups, nmos_trans, 0.0)
-for x, y, net in nmos_feet:
-    strap(x, nmos_y - y, "lower", net)
+# each row is drawn in its own cell, then both are centred on one axis
+def row_cell(name, groups, trans):
+    global target
+    target = layout.create_cell(name)
+    feet, right, height = row(groups, trans, 0.0)
+    cell, target = target, top
+    return cell, feet, right, height
+
+
+pmos_cell, pmos_feet, pmos_right, _ = row_cell("pmos_row", pmos_groups, pya.DTrans())
+nmos_cell, nmos_feet, nmos_right, nmos_height = row_cell(
+    "nmos_row", nmos_groups, pya.DTrans(pya.DTrans.M0, pya.DVector(0, nmos_y)))
+row_width = max(pmos_right, nmos_right)
+for cell, feet, right, to_channel in ((pmos_cell, pmos_feet, pmos_right, lambda y: y),
+                                      (nmos_cell, nmos_feet, nmos_right, lambda y: nmos_y - y)):
+    shift = round((row_width - right) / 2, 2)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(shift, 0))))
+    for x, y, net in feet:
+        strap(x + shift, to_channel(y), "upper" if cell is pmos_cell else "lower", net)
 
 
 # capacitors in one row under the NMOS ring, mirrored about CR
 size = max(microns(devices[name]["w"]) for name in capacitors)
 cap_top = nmos_y - nmos_height - 6.0
 cap_pitch = size + 5.0
-cap_x = (nmos_right - cap_pitch * len(capacitors)) / 2
+cap_x = (row_width - cap_pitch * len(capacitors)) / 2
 
 
 def riser(x, y, net):
@@ -270,15 +283,29 @@ for n, name in enumerate(capacitors):
     riser(left + width - 3.0, cap_top + 3.65, lid)
 
 
-# jumpers join the two halves of a net at the left end
-left_end = -1.0
+# jumpers join the two halves of a net at the nearer end of the channel
+middle = row_width / 2
+left_end, right_end = -1.0, 2 * middle + 1.0
 for net in [net for net in upper if net in lower]:
-    left_end -= PITCH
-    via(3, left_end, track_y["upper", net])
-    via(3, left_end, track_y["lower", net])
-    box(METAL[4], left_end - 0.25, track_y["lower", net], left_end + 0.25, track_y["upper", net])
-    ends["upper", net].append(left_end)
-    ends["lower", net].append(left_end)
+    feet = ends["upper", net] + ends["lower", net]
+    if sum(feet) / len(feet) < middle:
+        left_end -= PITCH
+        x = left_end
+    else:
+        right_end += PITCH
+        x = right_end
+    via(3, x, track_y["upper", net])
+    via(3, x, track_y["lower", net])
+    box(METAL[4], x - 0.25, track_y["lower", net], x + 0.25, track_y["upper", net])
+    ends["upper", net].append(x)
+    ends["lower", net].append(x)
+
+# memory a and b of a side get equal tracks
+for side in ("p", "n"):
+    pair = [("lower", "gate_a_" + side), ("lower", "gate_b_" + side)]
+    span = [min(x for key in pair for x in ends[key]), max(x for key in pair for x in ends[key])]
+    for key in pair:
+        ends[key] += span
 
 for (half, net), xs in ends.items():
     if not xs:
