@@ -107,9 +107,11 @@ def transistor(x, trans, model, width, length, fingers, strip_nets, gate_nets):
     return feet, right, height
 
 
-def plain(name):
+def plain(name, flip=False):
     device = devices[name]
     drain, gate, source = device["nets"][:3]
+    if flip:
+        drain, source = source, drain
     fingers = int(device["ng"])
     return (device["model"], device["w"], device["l"], fingers,
             [source if n % 2 == 0 else drain for n in range(fingers + 1)], gate)
@@ -191,7 +193,8 @@ def pmos_side(side):
 
 def nmos_side(side):
     array, order = memory_array(side)
-    return [plain("MK" + side), plain("MX" + side)] + [plain(name + side) for name in ("SA", "SB", "DA", "DB")] + \
+    return [plain("MK" + side), plain("MX" + side)] + [plain(name + side, flip=True) for name in ("SA", "SB")] + \
+        [plain(name + side) for name in ("DA", "DB")] + \
         [array, plain("MOC" + side), plain("MDS" + side), plain("MD" + side)]
 
 
@@ -216,10 +219,31 @@ def nets_of(groups):
 upper = nets_of(pmos_groups)
 upper += [port for port in ports if not any(port in d["nets"] for d in devices.values())]
 lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
+# the memory gates keep clear of the clocks; a side shares its level with the other side
+quiet = ["gate_a_p", "gate_a_n", "gate_b_p", "gate_b_n"]
+clocks = [net for net in lower if net in ports and net.startswith("p")]
+
+
+# a net of one side is followed by its twin of the other
+def paired(nets):
+    twins = {"op": "on", "inp": "inn"}
+    order = []
+    for net in nets:
+        twin = twins.get(net, net[:-1] + "n" if net.endswith("_p") else None)
+        order += [name for name in (net, twin) if name in nets and name not in order]
+    return order
+
+
+upper = paired(upper)
+lower = quiet + paired([net for net in lower if net not in quiet + clocks]) + clocks
 track_y = {("upper", net): -3.2 - PITCH * n for n, net in enumerate(upper)}
-bottom = -3.2 - PITCH * len(upper) - 0.5
-track_y.update({("lower", net): bottom - PITCH * n for n, net in enumerate(lower)})
-nmos_y = bottom - PITCH * len(lower) - 2.2
+y = -3.2 - PITCH * len(upper) - 2.0
+for net in lower:
+    track_y["lower", net] = y
+    if net not in ("gate_a_p", "gate_b_p"):
+        y -= 3 * PITCH if net in quiet else PITCH
+bottom = y + PITCH
+nmos_y = bottom - 2.2
 ends = {key: [] for key in track_y}
 
 
@@ -306,6 +330,9 @@ for side in ("p", "n"):
     span = [min(x for key in pair for x in ends[key]), max(x for key in pair for x in ends[key])]
     for key in pair:
         ends[key] += span
+
+for level in ("a", "b"):
+    assert max(ends["lower", "gate_%s_p" % level]) + 2.0 < min(ends["lower", "gate_%s_n" % level])
 
 for (half, net), xs in ends.items():
     if not xs:
