@@ -346,3 +346,22 @@ DC error at typ, -2.39 %FS against ±2 %FS
    the share of pin charge is about zero, although the pins move by 270 to 490 mV between the phases.
    The int1_leak bench read low because it ran on ideal pulses with symmetric states and another
    solver setting than the loop.
+
+Layout
+------
+
+Guard ring contacts doubled at the corners
+   The first integrator1 layout drew each side of a guard ring with its own row of contacts, so the
+   corners held overlapping contacts (Cnt.b, CntB.a, M1.c1). The side rows now stop one ring width
+   short of the corners.
+
+Dump nodes shorted to ground
+   A capacitor loop reused the name of the row width, so the jumpers that join the two halves of a net
+   were all drawn near the left end and dump_p and dump_n met vss in the extracted netlist. LVS found
+   it. The row width has its own name.
+
+Clock tracks beside the memory gate tracks
+   With tracks in order of first use, gate_a_p lay next to p1ah in the channel and took 9.8 fF from it
+   (1.8 % of its 0.54 pF capacitor) in the first extraction. The four memory gate tracks now sit at
+   the top of the NMOS half of the channel, three pitches apart, and the clock tracks at its bottom,
+   which leaves about 1 fF from each clock.

@@ -1,5 +1,4 @@
 import os
-import re
 import pya
 
 SCHEMATIC = "build/xschem/integrator1.spice"
@@ -74,8 +73,9 @@ def shapes_of(cell, layer):
     return found
 
 
-# one transistor, activ from y=0 up, gate contacts and strap feet below
-def transistor(x, trans, model, width, length, fingers, strip_nets, gate_nets):
+# one transistor, activ from y=0 up, gate contacts and strap feet below; the strips of
+# the nets in far are joined above the activ and brought down beside it, away from the gates
+def transistor(x, trans, model, width, length, fingers, strip_nets, gate_nets, far=()):
     cell = pcell("pmos" if model == "sg13_lv_pmos" else "nmos",
                  {"model": model, "w": width, "l": length, "ng": str(fingers)},
                  trans * pya.DTrans(pya.DVector(x, 0)))
@@ -83,11 +83,24 @@ def transistor(x, trans, model, width, length, fingers, strip_nets, gate_nets):
     strips = [b for n, b in enumerate(strips) if n == 0 or b.left != strips[n - 1].left]
     polys = sorted({b for b in shapes_of(cell, GATPOLY)}, key=lambda b: b.left)
     assert len(strips) == fingers + 1 and len(polys) == fingers, "unexpected PCell geometry"
+    right = x + max(b.right for b in shapes_of(cell, ACTIV))
+    height = max(b.top for b in shapes_of(cell, ACTIV))
+    far_y = max(height - 0.155, 0.85)
     feet = []
     for b, net in zip(strips, strip_nets):
         cx = x + b.center().x
-        box(METAL[1], cx - 0.155, 0.0, cx + 0.155, 0.31, trans)
-        feet.append((cx, 0.155, net))
+        if net in far:
+            box(METAL[1], cx - 0.155, height - 0.31, cx + 0.155, far_y + 0.155, trans)
+            square(VIA[1], cx, far_y, 0.19, trans)
+        else:
+            box(METAL[1], cx - 0.155, 0.0, cx + 0.155, 0.31, trans)
+            feet.append((cx, 0.155, net))
+    for net in far:
+        xs = [x + b.center().x for b, name in zip(strips, strip_nets) if name == net]
+        box(METAL[2], min(xs) - 0.145, far_y - 0.2, right + 0.895, far_y + 0.2, trans)
+        feet.append((right + 0.75, far_y, net))
+    if far:
+        right += 1.0
     bottom = min(b.bottom for b in polys)
     for b in polys:
         box(GATPOLY, x + b.left, bottom, x + b.right, -0.32, trans)
@@ -102,19 +115,17 @@ def transistor(x, trans, model, width, length, fingers, strip_nets, gate_nets):
         square(CONT, cx, -0.47, 0.16, trans)
         square(METAL[1], cx, -0.47, 0.31, trans)
         feet.append((cx, -0.47, net))
-    right = x + max(b.right for b in shapes_of(cell, ACTIV))
-    height = max(b.top for b in shapes_of(cell, ACTIV))
     return feet, right, height
 
 
-def plain(name, flip=False):
+def plain(name, flip=False, far=()):
     device = devices[name]
     drain, gate, source = device["nets"][:3]
     if flip:
         drain, source = source, drain
     fingers = int(device["ng"])
     return (device["model"], device["w"], device["l"], fingers,
-            [source if n % 2 == 0 else drain for n in range(fingers + 1)], gate)
+            [source if n % 2 == 0 else drain for n in range(fingers + 1)], gate, far)
 
 
 # common-centroid array of unit fingers, paired on shared drains, dummies at both ends
@@ -123,6 +134,7 @@ def memory_array(side):
     unit = microns(a["w"]) / int(a["ng"])
     for device in (b, copy):
         assert microns(device["w"]) / int(device["ng"]) == unit and device["l"] == a["l"]
+    assert all(int(device["ng"]) % 2 == 0 for device in (a, b, copy)), "fingers are paired on shared drains"
     pairs = {key: int(device["ng"]) // 2 for key, device in (("a", a), ("b", b), ("o", copy))}
     half = []
     for n in range(max(pairs["a"], pairs["b"]) // 2):
@@ -137,7 +149,7 @@ def memory_array(side):
     strips.append("vss")
     gates.append("vss")
     fingers = len(gates)
-    return ("sg13_lv_nmos", f"{unit * fingers:.3f}u", a["l"], fingers, strips, gates), order
+    return "sg13_lv_nmos", f"{unit * fingers:.3f}u", a["l"], fingers, strips, gates, [a["nets"][0]]
 
 
 # guard ring: ptap for the substrate, ntap inside its own NWell
@@ -192,16 +204,16 @@ def pmos_side(side):
 
 
 def nmos_side(side):
-    array, order = memory_array(side)
-    return [plain("MK" + side), plain("MX" + side)] + [plain(name + side, flip=True) for name in ("SA", "SB")] + \
-        [plain(name + side) for name in ("DA", "DB")] + \
-        [array, plain("MOC" + side), plain("MDS" + side), plain("MD" + side)]
+    switches = [plain(name + side, True, devices[name + side]["nets"][:1]) for name in ("SA", "SB")] + \
+        [plain(name + side) for name in ("DA", "DB")]
+    return [plain("MK" + side), plain("MX" + side)] + switches + \
+        [memory_array(side), plain("MOC" + side), plain("MDS" + side), plain("MD" + side)]
 
 
-pmos_groups = pmos_side("p") + [("vdd", True, [plain(name) for name in ("MBP", "MNP", "MRD", "MED", "MEM")])] + \
-    pmos_side("n")[::-1]
-nmos_groups = [("vss", False, nmos_side("p") + [plain(name) for name in ("MBN", "MRK", "MND", "MEP", "MEN", "MER", "MES")] +
-                nmos_side("n")[::-1])]
+pmos_bias = [plain(name) for name in ("MBP", "MNP", "MRD", "MED", "MEM")]
+nmos_bias = [plain(name) for name in ("MBN", "MRK", "MND", "MEP", "MEN", "MER", "MES")]
+pmos_groups = pmos_side("p") + [("vdd", True, pmos_bias)] + pmos_side("n")[::-1]
+nmos_groups = [("vss", False, nmos_side("p") + nmos_bias + nmos_side("n")[::-1])]
 capacitors = ["CDp", "CAp", "CBp", "CR", "CBn", "CAn", "CDn"]
 ports = open(SCHEMATIC).read().split("**.subckt")[1].split("\n")[0].split()[1:]
 
@@ -215,15 +227,6 @@ def nets_of(groups):
     return list(dict.fromkeys(nets))
 
 
-# channel tracks, PMOS half on top, NMOS and capacitor half below
-upper = nets_of(pmos_groups)
-upper += [port for port in ports if not any(port in d["nets"] for d in devices.values())]
-lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
-# the memory gates keep clear of the clocks; a side shares its level with the other side
-quiet = ["gate_a_p", "gate_a_n", "gate_b_p", "gate_b_n"]
-clocks = [net for net in lower if net in ports and net.startswith("p")]
-
-
 # a net of one side is followed by its twin of the other
 def paired(nets):
     twins = {"op": "on", "inp": "inn"}
@@ -234,14 +237,22 @@ def paired(nets):
     return order
 
 
-upper = paired(upper)
-lower = quiet + paired([net for net in lower if net not in quiet + clocks]) + clocks
+# channel tracks, PMOS half on top, NMOS and capacitor half below; the memory gates keep
+# clear of the clocks, with ground between a and b and bias lines below, and a side shares
+# its level with the other
+upper = nets_of(pmos_groups)
+upper = paired(upper + [port for port in ports if not any(port in d["nets"] for d in devices.values())])
+lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
+clocks = [net for net in lower if net in ports and net.startswith("p")]
+levels = [["gate_a_p", "gate_a_n"], ["vss"], ["gate_b_p", "gate_b_n"]]
+quiet = [net for level in levels for net in level]
+steady = [net for net in ("vdd", "ibn", "ibp", "casc_n", "casc_p") if net in lower]
+lower = quiet + steady + paired([net for net in lower if net not in quiet + steady + clocks]) + clocks
 track_y = {("upper", net): -3.2 - PITCH * n for n, net in enumerate(upper)}
 y = -3.2 - PITCH * len(upper) - 2.0
-for net in lower:
-    track_y["lower", net] = y
-    if net not in ("gate_a_p", "gate_b_p"):
-        y -= 3 * PITCH if net in quiet else PITCH
+for level in levels + [[net] for net in lower[len(quiet):]]:
+    track_y.update({("lower", net): y for net in level})
+    y -= 3 * PITCH if level is levels[-1] else 1.5 * PITCH if level[0] in quiet else PITCH
 bottom = y + PITCH
 nmos_y = bottom - 2.2
 ends = {key: [] for key in track_y}
