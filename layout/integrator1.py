@@ -227,27 +227,40 @@ def nets_of(groups):
     return list(dict.fromkeys(nets))
 
 
-# a net of one side is followed by its twin of the other
-def paired(nets):
+# a net of one side goes with its twin of the other; each pair, and each common-mode
+# line, lies between two shield tracks of the half's supply
+def grouped(nets):
     twins = {"op": "on", "inp": "inn"}
-    order = []
+    groups, taken = [], []
     for net in nets:
         twin = twins.get(net, net[:-1] + "n" if net.endswith("_p") else None)
-        order += [name for name in (net, twin) if name in nets and name not in order]
-    return order
+        group = [name for name in (net, twin) if name in nets and name not in taken]
+        taken += group
+        groups += [group] if group else []
+    return groups
+
+
+def shielded(nets, supply, steady, last):
+    tracks = [net for net in steady if net in nets]
+    groups = grouped([net for net in nets if net not in steady + last])
+    groups += [[net for net in last if net in nets]]
+    for n, group in enumerate(groups):
+        tracks += [f"{supply}.{n}"] + group
+    return tracks
 
 
 # channel tracks, PMOS half on top, NMOS and capacitor half below; the memory gates keep
 # clear of the clocks, with ground between a and b and bias lines below, and a side shares
 # its level with the other
-upper = nets_of(pmos_groups)
-upper = paired(upper + [port for port in ports if not any(port in d["nets"] for d in devices.values())])
+steady = ["vdd", "ibn", "ibp", "casc_n", "casc_p"]
+unused = [port for port in ports if not any(port in d["nets"] for d in devices.values())]
+upper = shielded(nets_of(pmos_groups), "vdd", steady, ["p1", "p1b"]) + unused
 lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
-clocks = [net for net in lower if net in ports and net.startswith("p")]
 levels = [["gate_a_p", "gate_a_n"], ["vss"], ["gate_b_p", "gate_b_n"]]
 quiet = [net for level in levels for net in level]
-steady = [net for net in ("vdd", "ibn", "ibp", "casc_n", "casc_p") if net in lower]
-lower = quiet + steady + paired([net for net in lower if net not in quiet + steady + clocks]) + clocks
+clocks = [net for net in lower if net in ports and net.startswith("p")]
+lower = quiet + shielded([net for net in lower if net not in quiet], "vss", steady, clocks)
+shields = [(half, net) for half, nets in (("upper", upper), ("lower", lower)) for net in nets if "." in net]
 track_y = {("upper", net): -3.2 - PITCH * n for n, net in enumerate(upper)}
 y = -3.2 - PITCH * len(upper) - 2.0
 for level in levels + [[net] for net in lower[len(quiet):]]:
@@ -334,6 +347,16 @@ for net in [net for net in upper if net in lower]:
     box(METAL[4], x - 0.25, track_y["lower", net], x + 0.25, track_y["upper", net])
     ends["upper", net].append(x)
     ends["lower", net].append(x)
+
+# shields run the whole width and meet their supply at the left end
+for half, shield in shields:
+    supply = shield.split(".")[0]
+    left_end -= PITCH
+    via(3, left_end, track_y[half, shield])
+    via(3, left_end, track_y[half, supply])
+    box(METAL[4], left_end - 0.25, track_y[half, shield], left_end + 0.25, track_y[half, supply])
+    ends[half, shield] += [left_end, row_width]
+    ends[half, supply].append(left_end)
 
 # memory a and b of a side get equal tracks
 for side in ("p", "n"):
