@@ -204,14 +204,14 @@ def pmos_side(side):
 
 
 def nmos_side(side):
-    switches = [plain(name + side, True, devices[name + side]["nets"][:1]) for name in ("SA", "SB")] + \
-        [plain(name + side) for name in ("DA", "DB")]
-    return [plain("MK" + side), plain("MX" + side)] + switches + \
-        [memory_array(side), plain("MOC" + side), plain("MDS" + side), plain("MD" + side)]
+    switches = [plain(name + side) for name in ("DA", "DB")] + \
+        [plain(name + side, True, devices[name + side]["nets"][:1]) for name in ("SA", "SB")]
+    return [plain("MD" + side), plain("MDS" + side), plain("MOC" + side), memory_array(side)] + \
+        switches + [plain("MK" + side)]
 
 
 pmos_bias = [plain(name) for name in ("MBP", "MNP", "MRD", "MED", "MEM")]
-nmos_bias = [plain(name) for name in ("MBN", "MRK", "MND", "MEP", "MEN", "MER", "MES")]
+nmos_bias = [plain(name) for name in ("MXp", "MEP", "MBN", "MRK", "MND", "MER", "MES", "MEN", "MXn")]
 pmos_groups = pmos_side("p") + [("vdd", True, pmos_bias)] + pmos_side("n")[::-1]
 nmos_groups = [("vss", False, nmos_side("p") + nmos_bias + nmos_side("n")[::-1])]
 capacitors = ["CDp", "CAp", "CBp", "CR", "CBn", "CAn", "CDn"]
