@@ -192,3 +192,44 @@ pins. The budget and the figures of the same sign-off are:
    Quantizer codes and the running sinc2 estimate of the corrected output at +0.5 FS (10 µA), typ,
    from a modulator_dc run at typ on the netlists of commit 64e0298 (made by doc/plots.py from its
    raw file).
+
+Layout of integrator1
+---------------------
+
+integrator1 is drawn by layout/integrator1.py from the kit's PCells, placed one at a time, with every
+device size read from the schematic netlist. The devices stand in two rows about one vertical axis,
+with the p side to the left and its mirror image, the n side, to the right. A routing channel runs
+between the rows, and every net has its own horizontal Metal3 track there. Each source, drain, gate
+and guard ring reaches its track through a Metal2 strap and two vias. The PMOS half of the channel
+lies under the PMOS row and the NMOS half over the NMOS row, and a net used in both halves is joined
+by a Metal4 jumper at the nearer end of the channel. Every port is labelled on its Metal3 track in the
+top cell. p2, p2b, p1a and p2a are not used inside the cell and are short labelled stubs at the left
+end of the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents, from the left edge to the axis
+   * - PMOS, each group in its own NWell and ntap ring
+     - supply well (MPCp, MDFp, MFp), fold cascode MCp (well on fold_p), dump cascode MDCp (well on
+       dump_p), pin switches SIp and SDp (well on inp), and on the axis the bias well (MBP, MNP, MRD,
+       MED, MEM)
+   * - NMOS, in one ptap ring
+     - MDp, MDSp, MOCp, the memory array, DAp, DBp, SAp, SBp, MKp, and on the axis MXp, MEP, MBN, MRK,
+       MND, MER, MES, MEN, MXn
+   * - MIM capacitors, under the NMOS ring
+     - CDp, CAp, CBp, and CR on the axis
+
+Memory a, memory b and the output copy of a side share one 20-finger array of 6 µm by 2 µm unit
+fingers in one diffusion. Its fingers are paired on shared drains, in the order D AA BB AA BB OO BB AA
+BB AA D, so that the centroids of a, b and the copy coincide. The two dummy fingers D have their gate
+and both diffusions on vss. The drains of memory a and b are joined above the array, on the side away
+from the gate straps, and the drains of the gate switches SA and SB likewise.
+
+The four memory capacitors are 19 µm by 19 µm with the same pitch, the same risers and a capacitor
+on either side. The memory gate tracks lie at the top of the NMOS half of the channel: gate_a_p and
+gate_a_n share one level and gate_b_p and gate_b_n another, with vss between the two levels, the bias
+lines below them, and the clock tracks at the bottom of the channel. Each twin pair of the two sides
+(fold, high, dump, dump gate, copy, output and input) and each common-mode line is bounded by supply
+shield tracks, so that both sides see the same neighbours.

@@ -14,7 +14,7 @@ GAP = 1.2          # activ to next device's gate contact
 MARGIN = 0.6       # device box to guard ring
 RING = 0.5         # guard ring width
 PITCH = 1.0        # channel track pitch
-TRACK = 0.5        # channel track width
+TRACK = 0.3        # channel track width
 STRAP = 0.29       # Metal2 strap width, fits the 0.51 um strip pitch of a 0.13 um device
 
 
