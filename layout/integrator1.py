@@ -249,23 +249,28 @@ def shielded(nets, supply, steady, last):
     return tracks
 
 
-# channel tracks, PMOS half on top, NMOS and capacitor half below; the memory gates keep
-# clear of the clocks, with ground between a and b and bias lines below, and a side shares
-# its level with the other
+# channel tracks, PMOS half on top, NMOS and capacitor half below; the memory gate tracks
+# lie next to the NMOS row, with ground between a and b, bias lines above them and the
+# clocks at the far edge, and a side shares its level with the other
 steady = ["vdd", "ibn", "ibp", "casc_n", "casc_p"]
 unused = [port for port in ports if not any(port in d["nets"] for d in devices.values())]
 upper = shielded(nets_of(pmos_groups), "vdd", steady, ["p1", "p1b"]) + unused
 lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
-levels = [["gate_a_p", "gate_a_n"], ["vss"], ["gate_b_p", "gate_b_n"]]
+levels = [["gate_b_p", "gate_b_n"], ["vss"], ["gate_a_p", "gate_a_n"]]
 quiet = [net for level in levels for net in level]
 clocks = [net for net in lower if net in ports and net.startswith("p")]
-lower = quiet + shielded([net for net in lower if net not in quiet], "vss", steady, clocks)
+others = shielded([net for net in lower if net not in quiet], "vss", steady, clocks)[::-1]
+lower = others + quiet
 shields = [(half, net) for half, nets in (("upper", upper), ("lower", lower)) for net in nets if "." in net]
 track_y = {("upper", net): -3.2 - PITCH * n for n, net in enumerate(upper)}
 y = -3.2 - PITCH * len(upper) - 2.0
-for level in levels + [[net] for net in lower[len(quiet):]]:
+for net in others:
+    track_y["lower", net] = y
+    y -= PITCH
+y -= 2 * PITCH
+for level in levels:
     track_y.update({("lower", net): y for net in level})
-    y -= 3 * PITCH if level is levels[-1] else 1.5 * PITCH if level[0] in quiet else PITCH
+    y -= 1.5 * PITCH
 bottom = y + PITCH
 nmos_y = bottom - 2.2
 ends = {key: [] for key in track_y}

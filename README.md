@@ -70,8 +70,8 @@ limit is listed in `signoff/pending` with its reason, and CI prints that list.
 A blank cell is a corner that the row does not name. overload_recovery is missing from the table,
 because one of its runs gave no figure: 6 periods at typ and fast_cold, 0 at slow_hot, and at
 slow_cold the whole-loop transient stops on a time step. int1_noise runs at 125 C at every corner.
-The integrator1 configuration runs int1_leak again on integrator1 and is open only because no layout
-exists yet. The longest bench is modulator_dc at slow_cold, 2297 s of CPU on one thread.
+The integrator1 configuration checks the integrator1 layout (DRC, LVS, extraction) and runs int1_leak
+again on integrator1. The longest bench is modulator_dc at slow_cold, 2297 s of CPU on one thread.
 
 ![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
@@ -82,6 +82,7 @@ Two commands, each of which installs the Python packages it needs on a fresh mac
     make          # netlists the schematics and runs the modulator at +0.5 FS at typ
     make test     # unit tests and the whole sign-off of every configuration in signoff/
     make crossed  # the short block benches at the crossed corners, outside CI
+    make layout   # draws integrator1 into build/layout/ with KLayout
 
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and `signoff` must be on the machine. `signoff`
 is the project's sign-off tool and is needed for `make` and `make test`. Its last line is the verdict,
@@ -92,6 +93,7 @@ pending list, `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
+| layout/ | the integrator1 layout script (KLayout, IHP PCells) and its plot |
 | xschem/ | leaf cells (integrator1, integrator2, qfront, comparator, dac, bias, clockgen); the two integrators are written by `integrators.py` |
 | spice/ | the quantizer and the whole modulator, and the estimated wire loads |
 | benches/ | ngspice decks and the command benches; `crossed/` holds the crossed-corner configuration of `make crossed` |
