@@ -224,12 +224,12 @@ end of the channel.
 Memory a, memory b and the output copy of a side share one 20-finger array of 6 µm by 2 µm unit
 fingers in one diffusion. Its fingers are paired on shared drains, in the order D AA BB AA BB OO BB AA
 BB AA D, so that the centroids of a, b and the copy coincide. The two dummy fingers D have their gate
-and both diffusions on vss. The drains of memory a and b are joined above the array, on the side away
-from the gate straps, and the drains of the gate switches SA and SB likewise.
+and both diffusions on vss. The drains of memory a and b are joined on the far side of the array,
+away from the gate straps, and so are the drains of the gate switches SA and SB.
 
 The four memory capacitors are 19 µm by 19 µm with the same pitch, the same risers and a capacitor
-on either side. The memory gate tracks lie at the top of the NMOS half of the channel: gate_a_p and
-gate_a_n share one level and gate_b_p and gate_b_n another, with vss between the two levels, the bias
-lines below them, and the clock tracks at the bottom of the channel. Each twin pair of the two sides
-(fold, high, dump, dump gate, copy, output and input) and each common-mode line is bounded by supply
-shield tracks, so that both sides see the same neighbours.
+on either side. The memory gate tracks lie next to the NMOS row, so that their straps are short:
+gate_a_p and gate_a_n share one level and gate_b_p and gate_b_n another, with vss between the two
+levels, the bias lines above them, and the clock tracks at the far edge of the NMOS half. Each twin
+pair of the two sides (fold, high, dump, dump gate, copy, output and input) and each common-mode line
+is bounded by supply shield tracks, so that both sides see the same neighbours.

@@ -362,6 +362,6 @@ Dump nodes shorted to ground
 
 Clock tracks beside the memory gate tracks
    With tracks in order of first use, gate_a_p lay next to p1ah in the channel and took 9.8 fF from it
-   (1.8 % of its 0.54 pF capacitor) in the first extraction. The four memory gate tracks now sit at
-   the top of the NMOS half of the channel, three pitches apart, and the clock tracks at its bottom,
-   which leaves about 1 fF from each clock.
+   (1.8 % of its 0.54 pF capacitor) in the first extraction. The memory gate tracks now lie next to
+   the NMOS row and the clock tracks at the far edge of the NMOS half, which leaves under 1 fF from
+   each clock.

@@ -311,10 +311,14 @@ cap_pitch = size + 5.0
 cap_x = (row_width - cap_pitch * len(capacitors)) / 2
 
 
+columns = []
+
+
 def riser(x, y, net):
     via(3, x, track_y["lower", net])
     box(METAL[4], x - 0.25, y, x + 0.25, track_y["lower", net])
     ends["lower", net].append(x)
+    columns.append((x, y, track_y["lower", net]))
 
 
 for n, name in enumerate(capacitors):
@@ -336,20 +340,21 @@ for n, name in enumerate(capacitors):
     riser(left + width - 3.0, cap_top + 3.65, lid)
 
 
-# jumpers join the two halves of a net at the nearer end of the channel
-middle = row_width / 2
-left_end, right_end = -1.0, 2 * middle + 1.0
+# jumpers join the two halves of a net in the first free Metal4 column from the middle of its feet
+def free(x, y0, y1):
+    return all(abs(x - other) >= PITCH or y1 < low - 0.5 or y0 > high + 0.5 for other, low, high in columns)
+
+
+left_end = -1.0
 for net in [net for net in upper if net in lower]:
     feet = ends["upper", net] + ends["lower", net]
-    if sum(feet) / len(feet) < middle:
-        left_end -= PITCH
-        x = left_end
-    else:
-        right_end += PITCH
-        x = right_end
-    via(3, x, track_y["upper", net])
-    via(3, x, track_y["lower", net])
-    box(METAL[4], x - 0.25, track_y["lower", net], x + 0.25, track_y["upper", net])
+    low, high = track_y["lower", net], track_y["upper", net]
+    start = round(sum(feet) / len(feet), 1)
+    x = next(x for x in (start + step * sign * 0.5 for step in range(1000) for sign in (1, -1)) if free(x, low, high))
+    via(3, x, high)
+    via(3, x, low)
+    box(METAL[4], x - 0.25, low, x + 0.25, high)
+    columns.append((x, low, high))
     ends["upper", net].append(x)
     ends["lower", net].append(x)
 
