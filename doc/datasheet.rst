@@ -233,3 +233,50 @@ gate_a_p and gate_a_n share one level and gate_b_p and gate_b_n another, with vs
 levels, the bias lines above them, and the clock tracks at the far edge of the NMOS half. Each twin
 pair of the two sides (fold, high, dump, dump gate, copy, output and input) and each common-mode line
 is bounded by supply shield tracks, so that both sides see the same neighbours.
+
+The figures below are from commit 7c0774a, 20 December 2026. DRC and LVS are from `signoff run` of the
+integrator1 configuration. The int1_leak bench reads the memory currents by schematic device name,
+which the extracted netlist does not keep, so the extracted figures come from a copy of the bench,
+kept outside the repository, whose only change is that each memory current is the sum of its
+extracted fingers. integrator2 and the clock generator are schematics in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Extracted layout
+     - Schematic
+     - Limit
+   * - DRC (kit deck), LVS (Magic and netgen)
+     - clean
+     -
+     -
+   * - Cell area (bounding box)
+     - 38331 µm²
+     -
+     -
+   * - Wiring capacitance
+     - 838 fF
+     -
+     -
+   * - int1_leak at typ
+     - 0.68 %
+     - 0.44 %
+     - 1 %
+   * - int1_leak at slow_hot
+     - 1.002 %
+     - 0.79 %
+     - 1 %, not met
+   * - int1_leak at slow_cold
+     - 1.22 %
+     - 0.85 %
+     - 1 %, not met
+   * - int1_leak at fast_cold
+     - 0.74 %
+     - 0.33 %
+     - 1 %
+
+.. figure:: plots/integrator1_layout.png
+
+   integrator1 at commit 7c0774a: PMOS wells at the top, the routing channel, the NMOS row in its
+   ptap ring and the MIM capacitors (made by layout/plot.py from the GDS of `make layout`).

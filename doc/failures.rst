@@ -365,3 +365,13 @@ Clock tracks beside the memory gate tracks
    (1.8 % of its 0.54 pF capacitor) in the first extraction. The memory gate tracks now lie next to
    the NMOS row and the clock tracks at the far edge of the NMOS half, which leaves under 1 fF from
    each clock.
+
+Leak of the extracted integrator1 over 1 % at slow_cold and slow_hot
+   Open. On a copy of the int1_leak bench that sums the extracted fingers, the leak reads 1.22 % at
+   slow_cold and 1.002 % at slow_hot against 0.85 % and 0.79 % on the schematic. With every wiring
+   capacitor taken out of the extracted netlist it reads 0.82 % and 0.75 %, so the devices as drawn
+   are not the cause. Keeping only the capacitors on the memory gate, high and fold nets gives 1.21 %
+   at slow_cold. Shorter gate straps (gate wiring from 83 fF to 37 fF), Metal4 jumpers near the feet
+   (high from 60 fF to 42 fF, fold from 70 fF to 56 fF) and shield tracks brought slow_hot from
+   1.41 % to 1.002 %, while slow_cold rose from 0.65 % to 1.22 % (retention above one). The cause of
+   that rise is not separated yet. The circuit has to be tuned on the extracted netlist.
