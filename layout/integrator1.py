@@ -215,6 +215,7 @@ nmos_bias = [plain(name) for name in ("MXp", "MEP", "MBN", "MRK", "MND", "MER", 
 pmos_groups = pmos_side("p") + [("vdd", True, pmos_bias)] + pmos_side("n")[::-1]
 nmos_groups = [("vss", False, nmos_side("p") + nmos_bias + nmos_side("n")[::-1])]
 capacitors = ["CDp", "CAp", "CBp", "CR", "CBn", "CAn", "CDn"]
+resistors = {"CAp": "RZAp", "CBp": "RZBp", "CBn": "RZBn", "CAn": "RZAn"}
 ports = open(SCHEMATIC).read().split("**.subckt")[1].split("\n")[0].split()[1:]
 
 
@@ -255,8 +256,9 @@ def shielded(nets, supply, steady, last):
 steady = ["vdd", "ibn", "ibp", "casc_n", "casc_p"]
 unused = [port for port in ports if not any(port in d["nets"] for d in devices.values())]
 upper = shielded(nets_of(pmos_groups), "vdd", steady, ["p1", "p1b"]) + unused
-lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]))
-levels = [["gate_b_p", "gate_b_n"], ["vss"], ["gate_a_p", "gate_a_n"]]
+lower = list(dict.fromkeys(nets_of(nmos_groups) + [net for name in capacitors for net in devices[name]["nets"]]
+                           + [net for name in resistors.values() for net in devices[name]["nets"][:2]]))
+levels = [["cap_b_p", "cap_b_n"], ["gate_b_p", "gate_b_n"], ["vss"], ["gate_a_p", "gate_a_n"], ["cap_a_p", "cap_a_n"]]
 quiet = [net for level in levels for net in level]
 clocks = [net for net in lower if net in ports and net.startswith("p")]
 others = shielded([net for net in lower if net not in quiet], "vss", steady, clocks)[::-1]
@@ -321,6 +323,28 @@ def riser(x, y, net):
     columns.append((x, y, track_y["lower", net]))
 
 
+# lead resistor in the gap beside its capacitor, each end carried up to its track on Metal4
+def lead_resistor(name, x):
+    device = devices[name]
+    length = microns(device["l"])
+    base = cap_top - length - 1.5
+    pcell("rppd", {"model": "rppd", "w": device["w"], "l": device["l"], "b": "0"}, pya.DTrans(pya.DVector(x, base)))
+    near, far = device["nets"][:2]
+    upper_end, lower_end = (x + 0.25, base + length + 0.28), (x + 0.25, base - 0.28)
+    for level in (1, 2, 3):
+        via(level, *upper_end)
+    # the stacks' own pads are under the Metal2 and Metal3 minimum area
+    for layer in (METAL[2], METAL[3]):
+        square(layer, *upper_end, 0.4)
+        square(layer, lower_end[0] + 1.0, lower_end[1], 0.4)
+    riser(*upper_end, near)
+    via(1, *lower_end)
+    box(METAL[2], lower_end[0] - 0.145, lower_end[1] - 0.145, lower_end[0] + 1.145, lower_end[1] + 0.145)
+    via(2, lower_end[0] + 1.0, lower_end[1])
+    via(3, lower_end[0] + 1.0, lower_end[1])
+    riser(lower_end[0] + 1.0, lower_end[1], far)
+
+
 for n, name in enumerate(capacitors):
     device = devices[name]
     width, length = microns(device["w"]), microns(device["l"])
@@ -338,6 +362,8 @@ for n, name in enumerate(capacitors):
     square(VIA[4], left + width - 3.0, cap_top + 3.65, 0.19)
     square(METAL[4], left + width - 3.0, cap_top + 3.65, 0.5)
     riser(left + width - 3.0, cap_top + 3.65, lid)
+    if name in resistors:
+        lead_resistor(resistors[name], left - 3.0 if name.endswith("p") else left + width + 2.0)
 
 
 # jumpers join the two halves of a net in the first free Metal4 column from the middle of its feet
