@@ -346,3 +346,32 @@ DC error at typ, -2.39 %FS against ±2 %FS
    the share of pin charge is about zero, although the pins move by 270 to 490 mV between the phases.
    The int1_leak bench read low because it ran on ideal pulses with symmetric states and another
    solver setting than the loop.
+
+Layout
+------
+
+Guard ring contacts doubled at the corners
+   The first integrator1 layout drew each side of a guard ring with its own row of contacts, so the
+   corners held overlapping contacts (Cnt.b, CntB.a, M1.c1). The side rows now stop one ring width
+   short of the corners.
+
+Dump nodes shorted to ground
+   A capacitor loop reused the name of the row width, so the jumpers that join the two halves of a net
+   were all drawn near the left end and dump_p and dump_n met vss in the extracted netlist. LVS found
+   it. The row width has its own name.
+
+Clock tracks beside the memory gate tracks
+   With tracks in order of first use, gate_a_p lay next to p1ah in the channel and took 9.8 fF from it
+   (1.8 % of its 0.54 pF capacitor) in the first extraction. The memory gate tracks now lie next to
+   the NMOS row and the clock tracks at the far edge of the NMOS half, which leaves under 1 fF from
+   each clock.
+
+Leak of the extracted integrator1 over 1 % at slow_cold and slow_hot
+   Open. On a copy of the int1_leak bench that sums the extracted fingers, the leak reads 1.22 % at
+   slow_cold and 1.002 % at slow_hot against 0.85 % and 0.79 % on the schematic. With every wiring
+   capacitor taken out of the extracted netlist it reads 0.82 % and 0.75 %, so the devices as drawn
+   are not the cause. Keeping only the capacitors on the memory gate, high and fold nets gives 1.21 %
+   at slow_cold. Shorter gate straps (gate wiring from 83 fF to 37 fF), Metal4 jumpers near the feet
+   (high from 60 fF to 42 fF, fold from 70 fF to 56 fF) and shield tracks brought slow_hot from
+   1.41 % to 1.002 %, while slow_cold rose from 0.65 % to 1.22 % (retention above one). The cause of
+   that rise is not separated yet. The circuit has to be tuned on the extracted netlist.
