@@ -8,6 +8,8 @@ BASE = dict(
     ik=0.2,       # fold cascode and sink current, in J
     nfx=1.2,      # fold-source trim, units of 10 uA
     npc=2.5,      # pin common-mode source, units of 10 uA
+    lpc=2.0,      # pin common-mode source length, at the fold-source W/L
+    ngpc=3,       # its fingers, 5 um each
     ndf=9,        # dump source, units of 10 uA
     nds=3,        # dump cascode current, units of 10 uA
     wc=32.0, lc=0.25,
@@ -24,7 +26,7 @@ BASE = dict(
 )
 CELLS = {
     "integrator1": dict(BASE),
-    "integrator2": dict(BASE, k=0.5, nfx=0.2, npc=7.5, ndf=14),
+    "integrator2": dict(BASE, k=0.5, nfx=0.2, npc=7.5, ndf=14, lpc=1.0, ngpc=1),
 }
 PORTS = "vdd vss inp inn op on ibn ibp p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah".split()
 
@@ -154,8 +156,10 @@ def build(cell, p):
         sh.stack(x0 + 1200, y0 + 600, [(m, (f"DB{side}", "n", f"gate_b_{side}", dhold, f"gate_b_{side}", "vss", p["wdum"], 0.13, 1,
                                             "half-size dummy"))])
         sh.stack(x0 + 1600, y0, [
-            (m, (f"MPC{side}", "p", pin, "ibp", "vdd", "vdd", p["wu"] * p["npc"] * k, 1, 1,
-                 f"pin common-mode source, {p['npc'] * 10 * k:g} uA")),
+            (m, (f"MPC{side}", "p", pin, "ibp", "vdd", "vdd", p["wu"] * p["npc"] * k * p["lpc"], p["lpc"], p["ngpc"],
+                 f"pin common-mode source, {p['npc'] * 10 * k:g} uA" + (
+                     f", {p['lpc']:g} um long for {p['wu'] * p['npc'] * k * p['lpc'] ** 2:g} um2, the pair sets the input offset"
+                     if p["lpc"] > 1 else ""))),
             (m, (f"SI{side}", "p", f"fold_{side}", pin_on, pin, pin, p["wsi"], p["lsi"], 1,
                  "pin to the fold node, long pmos without boost")),
         ])
