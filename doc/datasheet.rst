@@ -51,9 +51,11 @@ Blocks
    * - comparator
      - resistively loaded preamp, StrongARM latch on the fall of φ1, NOR SR latch
    * - dac
-     - 50 µA and 25 µA tails steered by therm[3], cascoded, centred on IREF
+     - 50 µA tail of five units that copy the bias cell's IREF reference, 25 µA tail on a local
+       replica, cascoded, steered by therm[3]
    * - bias
-     - cascoded 10 µA sources and sinks from IREF, no self-biased loop
+     - IREF reference of resistor-degenerated units whose gate is ibn_dac, cascoded 10 µA sources
+       and sinks, no self-biased loop
    * - clockgen
      - non-overlapping and advanced phases from kit standard cells, a charge-pumped rail held by a
        shunt regulator for the boosted phases; only p1ah and p2ah (the memory-gate switches) are used
@@ -160,7 +162,7 @@ DC budget
 
 The DC result at +0.5 FS carries the leak of integrator1 one for one, the error of D against IREF
 (a 1 % error reads 0.5 %FS), the input offset, and the current that the 1 MOhm source takes from the
-pins. The budget and the figures of the same sign-off are:
+pins. The budget and the figures, each with the commit of its run, are:
 
 .. list-table::
    :header-rows: 1
@@ -170,22 +172,58 @@ pins. The budget and the figures of the same sign-off are:
      - Figure
    * - Leak of integrator1 in the loop
      - 0.5 %FS (1 %FS at the leak row)
-     - -0.86 % at typ, which reads +0.86 %FS; -1.57 % at slow_cold, +1.09 % at slow_hot (loop_leak_pct)
+     - -0.86 % at typ, which reads +0.86 %FS; -1.57 % at slow_cold, +1.09 % at slow_hot (loop_leak_pct, commit 64e0298)
    * - D against IREF
      - 0.5 %FS
-     - +0.33 % at typ, which reads +0.17 %FS; -3.9 to +5.0 % at mean -/+ 3 sigma of mismatch (dac_mismatch)
+     - +0.10 % at typ, which reads +0.05 %FS; -0.77 to +0.90 % at mean -/+ 3 sigma of mismatch
+       (dac_mismatch, commit 9853ff5)
    * - Input offset
      - 0.2 %FS
-     - +0.03 %FS at typ; -1.82 to +1.70 %FS at mean -/+ 3 sigma of mismatch (int1_offset)
+     - -0.50 %FS at typ; -1.41 to +0.34 %FS at mean -/+ 3 sigma of mismatch (int1_offset,
+       commit 3db8b87)
    * - 1 MOhm source at the pins
      - 0.1 %FS
-     - not measured apart; the pins move 93 to 388 mV at the sampling instants (pin_excursion)
+     - not measured apart; the pins move 93 to 388 mV at the sampling instants (pin_excursion, commit 64e0298)
    * - sinc2 average over 200 periods
      - 0.05 %FS
      - not measured apart
    * - Total
      - 1.35 %FS (1.85 %FS at the leak row)
-     - +1.13 %FS at typ, -5.35 to +2.20 %FS over the corners (modulator_dc)
+     - +1.13 %FS at typ, -5.35 to +2.20 %FS over the corners (modulator_dc, commit 64e0298, before
+       the bias cell and the dac were changed)
+
+D is mirrored once. The dac's 50 µA tail is five copies of the bias cell's IREF reference unit,
+an NMOS of 4.24 µm by 2.12 µm over 30 kΩ of rppd, and the reference gate reaches the dac on
+ibn_dac. The degeneration brings the units' effective gm/Id to about 2.5, so that the reference
+node carries little gate capacitance and settles within about 140 ns of the supply ramp (an exploration
+start-up transient of the two cells at typ). The dac makes its tail cascode gate from a replica of the reference, so that the tail drains sit at the reference drain voltage.
+The shares of the spread of D are from 100 fixed-seed operating points at typ on the netlists of
+commit 9853ff5, each with the kit's mismatch on one group of devices only (an exploration script
+that is not kept in the project, so these figures are not repeated by the sign-off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Sigma of D
+   * - Reference unit transistor (bias cell)
+     - 0.34 %
+   * - Reference unit resistor
+     - 0.06 %
+   * - Five tail unit transistors
+     - 0.14 %
+   * - Five tail unit resistors
+     - 0.03 %
+   * - Cascodes and the dac's cascode-gate replica
+     - 0.04 %
+   * - All
+     - 0.33 %
+
+The previous bias chain passed D through three mirrors with shares of about 1.0 % (IREF sink
+pair), 0.54 % (PMOS source pair) and 0.79 % (dac reference against its tails), 1.48 % sigma over
+the 30 samples of dac_mismatch on commit 9f9ba94. With the new chain the same 30 samples give
+0.28 %, which meets the row, while the 100-sample figure of 0.33 % puts 3 sigma at about 1.0 %, so
+the row has little margin. The transistor of the single reference unit dominates.
 
 .. figure:: plots/modulator_dc_typ.png
 

@@ -301,15 +301,49 @@ DAC current 4.2 % high
    it worse.
 
 DAC current spread of 1.5 % over mismatch
-   Open. Over 30 fixed-seed samples at typ (dac_settling, row dac_mismatch) D spans -3.9 % to
-   +5.0 % at mean and 3 sigma, against ±1 %. D passes three mirrors, and the kit's mismatch model
-   (3.9 mV um for the NMOS and 2.2 mV um for the PMOS threshold) with the operating points of that
-   run gives each its share: the IREF sink pair of the bias cell (48 um2 a device, gm/Id 12.2)
-   about 1.0 %, the PMOS source pair (40 um2, gm/Id 11.0) 0.54 %, and the dac's reference against
-   its tails (16 um2 units, gm/Id 10.4) 0.79 %, 1.37 % together. A sigma of 0.25 % needs about
-   30 times the gate area at these current densities, or a shorter chain (the dac tails mirrored
-   from the IREF sink directly) with about 10 times. The shared bias references set the first two
-   shares, so the change belongs with the next revision of the bias cell.
+   Over 30 fixed-seed samples at typ (dac_settling, row dac_mismatch) D spanned -3.9 % to +5.0 % at
+   mean and 3 sigma, against ±1 %. D passed three mirrors of 16 to 48 um2 units at gm/Id 10 to 12:
+   the IREF sink pair of the bias cell (about 1.0 % sigma), the PMOS source pair (0.54 %) and the
+   dac's reference against its tails (0.79 %). The dac tails now hang on the IREF reference itself,
+   whose gate reaches the dac on ibn_dac, so D passes one mirror (see the entries below).
+
+D mirror of 600 um2 at gm/Id 4.8 too slow to start
+   The first one-mirror cut used 5 um by 15 um units at gm/Id 4.8, about 600 um2 of gate on the
+   reference node. IREF alone charges that node, and its time constant is the gate capacitance over
+   the reference transconductance, about 100 ns, so D overshot and settled only after 1 us, and the
+   integrator biases hung on the same node. The int1_offset bench read -28.8 %FS with a fitted leak
+   of +17.6 % at typ. At a given matching, a lower effective gm/Id needs less gate area, so the units
+   are now 4.24 um by 2.12 um devices (gm/Id 10) over 30 kOhm of rppd (0.3 V), an effective gm/Id of
+   about 2.5, with 9 um2 of gate each. In a start-up transient of the bias cell and the dac alone at
+   typ (an exploration deck on the committed netlists), D settles within about 140 ns of the 20 ns
+   supply ramp.
+
+D overshoot of 28 % at start-up
+   The dac makes its cascode gate from a replica of the reference fed by a PMOS copy, which came up
+   after the reference node. The tail drains then rose from near zero and kicked the reference node
+   through the tails' gate-drain capacitance. Smaller PMOS gates in the replica feed and 0.5 um
+   cascodes bring the cascode gate up with the reference, and the overshoot is over by 120 ns.
+
+D 1.7 % low at slow_hot with 8 um steering switches
+   With the degenerated units the tail drains sit near 0.5 V at slow_hot, and an 8 um steering switch
+   at 50 uA left the tail cascode 0.06 V of drain voltage with the output at 0.8 V. The switches are
+   now 16 um, and the cascodes are twice as wide. D reads -0.46 % to +0.29 % over the four corners.
+   At the 0.55 V compliance point D still drops by 4.2 % at slow_hot.
+
+Pin common-mode sources of integrator1 slowed the ibp line
+   At 6 um long (270 um2 each) the sources loaded the ibp diode so that the 10 uA sink of the bias
+   cell took about 300 ns to pull it down from near vdd after the supply ramp, and int1_offset read
+   -6.6 %FS with a fitted leak of +11.0 %. At 4 um it read +2.9 %FS, at 3 um -1.44 %FS and at 2 um
+   -0.50 %FS, against -0.05 %FS at 1 um. The sources are now 2 um long at the fold-source W/L
+   (15 um, three fingers), which halves their mismatch.
+
+Offset and leak are hard to tell apart on int1_offset
+   The held state of integrator1 stays within a unit or two of its start, so the fitted offset moves
+   with the fitted leak by about the state's mean times D. On the same netlists a 64-period variant
+   of the bench that fits from period 40 read +423 nA (fitted leak +0.01 %) for 1 um sources and
+   +24 nA (-1.39 %) for 3 um sources, where the committed bench read -9 nA (-1.02 %) and -287 nA
+   (-1.85 %), all at typ. The nominal offset figure therefore carries the start-up of the integrator
+   biases. The bench is unchanged.
 
 Whole modulator
 ---------------
