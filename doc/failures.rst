@@ -312,7 +312,7 @@ D mirror of 600 um2 at gm/Id 4.8 too slow to start
    reference node. IREF alone charges that node, and its time constant is the gate capacitance over
    the reference transconductance, about 100 ns, so D overshot and settled only after 1 us, and the
    integrator biases hung on the same node. The int1_offset bench read -28.8 %FS with a fitted leak
-   of +17.6 % at typ. At a given matching, a lower effective gm/Id needs less gate area, so the units
+   of +17.6 % at typ (exploration netlist). At a given matching, a lower effective gm/Id needs less gate area, so the units
    are now 4.24 um by 2.12 um devices (gm/Id 10) over 30 kOhm of rppd (0.3 V), an effective gm/Id of
    about 2.5, with 9 um2 of gate each. In a start-up transient of the bias cell and the dac alone at
    typ (an exploration deck on the committed netlists), D settles within about 140 ns of the 20 ns
@@ -327,15 +327,26 @@ D overshoot of 28 % at start-up
 D 1.7 % low at slow_hot with 8 um steering switches
    With the degenerated units the tail drains sit near 0.5 V at slow_hot, and an 8 um steering switch
    at 50 uA left the tail cascode 0.06 V of drain voltage with the output at 0.8 V. The switches are
-   now 16 um, and the cascodes are twice as wide. D reads -0.46 % to +0.29 % over the four corners.
-   At the 0.55 V compliance point D still drops by 4.2 % at slow_hot.
+   now 16 um, and the cascodes are twice as wide. D reads -0.46 % to +0.29 % over the four corners
+   (dac_settling, commit 3db8b87). At the 0.55 V compliance point D still drops by 4.2 % at slow_hot.
+
+Memory settling worse with the one-mirror dac
+   Open. With the same integrators, memory_settling reads 2.57 % at typ and 3.56 % at slow_cold with
+   the new bias cell and dac (commit 3db8b87), against 0.41 % and 1.09 % with those of commit
+   9f9ba94. With 8 um steering switches it reads 1.93 % at typ, and a 1 pF capacitor on the dac's
+   cascode gate gives 2.17 % (both exploration netlists), so neither the switch charge nor the
+   cascode gate explains the whole change. The tail drains now sit near 0.5 V, so a dip of the pins
+   below about 0.65 V at the dac step reaches the tail cascodes, which is the next suspect.
 
 Pin common-mode sources of integrator1 slowed the ibp line
    At 6 um long (270 um2 each) the sources loaded the ibp diode so that the 10 uA sink of the bias
    cell took about 300 ns to pull it down from near vdd after the supply ramp, and int1_offset read
    -6.6 %FS with a fitted leak of +11.0 %. At 4 um it read +2.9 %FS, at 3 um -1.44 %FS and at 2 um
-   -0.50 %FS, against -0.05 %FS at 1 um. The sources are now 2 um long at the fold-source W/L
-   (15 um, three fingers), which halves their mismatch.
+   -0.50 %FS, against -0.05 %FS at 1 um (int1_offset at typ, exploration netlists with the bias cell
+   and dac of commit 9853ff5). The sources are now 2 um long at the fold-source W/L
+   (15 um, three fingers), which halves their mismatch: over 30 samples at typ int1_offset reads
+   -1.41 to +0.34 %FS at mean and 3 sigma (sigma 0.29 %FS, commit 3db8b87), against -1.82 to
+   +1.70 %FS (sigma 0.59 %FS) before.
 
 Offset and leak are hard to tell apart on int1_offset
    The held state of integrator1 stays within a unit or two of its start, so the fitted offset moves
