@@ -313,8 +313,8 @@ D mirror of 600 um2 at gm/Id 4.8 too slow to start
    the reference transconductance, about 100 ns, so D overshot and settled only after 1 us, and the
    integrator biases hung on the same node. The int1_offset bench read -28.8 %FS with a fitted leak
    of +17.6 % at typ (exploration netlist). At a given matching, a lower effective gm/Id needs less
-   gate area, so the units are now 4.24 um by 2.12 um devices (gm/Id 10) over 30 kOhm of rppd (0.3 V), an effective gm/Id of
-   about 2.5, with 9 um2 of gate each. In a start-up transient of the bias cell and the dac alone at
+   gate area, so the units are now 4.24 um by 2.12 um devices (gm/Id 10) over 30 kOhm of rppd
+   (0.3 V), an effective gm/Id of about 2.5, with 9 um2 of gate each. In a start-up transient of the bias cell and the dac alone at
    typ (an exploration deck on the committed netlists), D settles within about 140 ns of the 20 ns
    supply ramp.
 
