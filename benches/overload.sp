@@ -10,8 +10,10 @@
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
+cclock clk 0 300f
 ireference vdd iref 10u
 rreference vdd iref 100meg
+creference iref 0 1p
 
 * input: 60 periods at 10 uA, 40 at 24 uA, 40 at 10 uA, 1 ns edges
 iinp 0 inp pwl(0 10u 1.46484u 10u 1.46584u 24u 2.44141u 24u 2.44241u 10u 3.41797u 10u)

@@ -10,8 +10,10 @@
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
+cclock clk 0 300f
 ireference vdd iref 10u
 rreference vdd iref 100meg
+creference iref 0 1p
 
 * input, +0.5 FS through 1 MOhm and 200 fF
 iinp 0 inp 10u

@@ -159,6 +159,46 @@ cross 0.80 um, memory 36 um wide               typ, 125 C                       
 The lower sink current was chosen because the 0.3 J sink leaves only 16 mV of headroom under the
 low-side gate at slow_hot.
 
+Track loop: damping at slow_cold against speed at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input switch was widened to 24 um by 0.13 um (four fingers) to hold the pins, and the dump
+switch with it. The pin and its 200 fF source then sit on the fold node while cell a tracks, which
+lowers the fold-node pole: the least track-loop margin fell from 51.5 to 45.4 degrees at slow_cold.
+Each memory capacitor now has a rppd resistor (0.5 um wide) in series, a lead zero in the track
+loop, and the capacitors are larger. The resistor adds no sampled noise of its own, because it
+only moves charge between the gate and the capacitor plate of the isolated hold node, so int1_noise
+now reads the charge-weighted mean of the two. The table lists the sizings that were run
+(schematic, commit c633a67 for the last row; int1_leak at slow_hot, stability and memory_settling
+at slow_cold). Every row with 60 degrees or more misses int1_leak at slow_hot or memory_settling by
+a wide margin, and every faster one misses the margin. The fold-node pole (the fold cascode at
+0.2 J against the fold, memory and pin capacitance) sets both, so the next step is a topology
+with a faster fold node, not another sizing.
+
+===========================================================  ==========  ===========  ==========
+Sizing (memory W/L, capacitor side, lead resistor length)    Leak (%)    Margin       Settling
+                                                             slow_hot    (degrees)    (%)
+===========================================================  ==========  ===========  ==========
+48/2 um, 19 um, none, 4 um by 0.5 um input switch            0.79        51.5         6.87
+48/2 um, 19 um, none                                         0.26        45.4
+48/2 um, 24 um, none                                                     51.3         3.96
+48/2 um, 27 um, none                                                     54.7         3.13
+48/2 um, 26 um, none                                         0.91
+48/2 um, 26 um, 2.0 um                                       1.83        64.6         0.23
+48/2 um, 22 um, 2.0 um                                       1.08        58.5         1.55
+48/2 um, 22 um, 2.0 um, fold source 2.5 um per 10 uA         1.15        59.5         0.44
+48/2 um, 22 um, 1.5 um                                       0.94        58.6         2.62
+48/2 um, 24 um, 1.5 um                                       1.29        62.4         0.80
+48/2 um, 24 um, 1.2 um, sink 0.25 J                          1.61        63.3         0.82
+36/1.5 um, 26 um, 2.0 um                                     1.07        65.5         1.88
+36/1.5 um, 24 um, 1.5 um, cross copy 0.76 um (final)         0.93        65.5         0.53
+===========================================================  ==========  ===========  ==========
+
+The final sizing reads int1_leak 0.42, 0.93, 0.95 and 0.41 % at typ, slow_hot, slow_cold and
+fast_cold, least margins of 65.5 to 72.9 degrees, and 53.5 to 54.6 dB on int1_noise, with 45 mV of
+headroom at slow_hot. The cross copy was retuned from 0.86 um to 0.76 um, because the shorter
+memory gave the state a gain above one at slow_cold (1.37 % at 0.86 um).
+
 Quantizer
 ---------
 

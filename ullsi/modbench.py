@@ -54,14 +54,16 @@ def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}"):
     lines += [f".include {p}" for p in includes]
     lines += [
         "",
-        "* supply and references",
+        "* supply and references; the clock and reference pins carry their pad capacitance",
         "* the supply ramps up with every node at zero; its source drives vdd directly, because a",
         "* series resistance with a bypass capacitor stopped the time steps at slow_cold",
         f"vsupply vdd 0 pwl(0 0 20n {vdd})",
         f"vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "rclock clock_source clk 50",
+        "cclock clk 0 300f",
         "ireference vdd iref 10u",
         "rreference vdd iref 100meg",
+        "creference iref 0 1p",
         "",
         "* input, Norton source with 1 MOhm and 200 fF",
         f"iinp 0 inp {pwl(input_points)}",
