@@ -335,6 +335,18 @@ Clocks drew 0.72 mW at typ, and the boosted rail reached 1.69 V at ss, 1.32 V, -
    standard-cell inverter and two flip-flops, which is the likely cause. It needs a comparator with a
    decisive output (hysteresis, or a clocked latch) before it can replace the first generator.
 
+Skip-regulated clock generator, second attempt
+   Open. The second skip-regulated generator ran its phase logic and drivers from vdd alone, started
+   the rail with a small vdd-domain pump, held vddh within a threshold of vdd through a diode, took
+   the pump word from one clocked latch deciding at the rising clock, and switched the n-well of the
+   pump switches to the higher of the pump node and vddh. On clock_phases it kept the boosted level at
+   1.45 to 1.64 V (typ, fast_cold, slow_cold and ss at 1.32 V and -40 C), 0.32 to 0.81 ns of
+   non-overlap, 0.41 to 0.79 ns of advance and 0.12 to 0.14 mW of clock power. In the whole modulator
+   every run stopped on a time step 1.4 to 2.8 ns after a clock edge, at 0.18 to 4.06 us, with ngspice
+   naming node clk or iref. The generator alone ran cleanly once its falling-edge latch was removed.
+   The first generator, whose pump runs every half period, still drives the loop, so the pump's
+   irregular events are the suspect. Not proven.
+
 DAC current 4.2 % high
    The tail transistors sat at about 0.65 V of drain voltage against 0.5 V at the reference. A cascoded
    mirror with a resistor-shifted cascode gate brought the error to +1.06 % at typ. Longer cascodes made
