@@ -19,7 +19,7 @@ def msb_points(vdd):
     return points
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, saves):
     phases = " ".join(modbench.PHASES)
     stop = len(PATTERN) * modbench.PERIOD
     return "\n".join([
@@ -51,7 +51,7 @@ def deck(header, netlist, vdd):
         "",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(modbench.memory_saves(("xint1",))),
+        "save " + " ".join(saves),
         f"tran 0.2n {stop:.6g} 0 0.5n uic",
         "write int1_offset.raw",
         ".endc",
@@ -62,10 +62,11 @@ def deck(header, netlist, vdd):
 def main():
     header, netlist, workdir, vdd = modbench.env_paths()
     path = workdir / "int1_offset.sp"
-    path.write_text(deck(header, netlist, vdd))
+    integrators = modbench.integrators(netlist, ("xint1",))
+    path.write_text(deck(header, netlist, vdd, modbench.memory_saves(integrators)))
     cpu = modbench.run_ngspice(path, workdir)
     v = modbench.load(workdir / "int1_offset.raw")
-    held = modbench.held_state(v, "xint1", "a", len(PATTERN))
+    held = modbench.held_state(v, integrators["xint1"], "xint1", "a", len(PATTERN))
     decision = 2.0 * np.array(PATTERN) - 1.0
     leak, offset, gain = measure.fit_leak(held[START:], decision[START:])
     offset_ua = offset * modbench.D_AMPS * 1e6
@@ -79,6 +80,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, KeyError) as err:
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
         print(f"int1_offset failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -16,7 +16,8 @@ def main():
     periods = STARTUP + SETTLE + WINDOW
     saves = [f"v({n})" for n in modbench.THERM] + ["v(inp)", "v(inn)"]
     saves += [f"v(xdut.{n})" for n in modbench.BOOSTED] + modbench.PROBES
-    saves += modbench.memory_saves()
+    integrators = modbench.integrators(netlist)
+    saves += modbench.memory_saves(integrators)
     cpu = modbench.simulate(
         workdir, "modulator_dc", title="ullsi at +0.5 FS", includes=modbench.includes(header, netlist),
         input_points=modbench.input_steps([INPUT_UA], [periods]), periods=periods, saves=saves,
@@ -38,8 +39,9 @@ def main():
 
     # the loop's own leak, fitted from the held currents of both cells of integrator1
     decision = np.where(code >= 4, 1.0, -1.0)
-    held_a = modbench.held_state(v, "xdut.xint1", "a", periods)
-    held_b = modbench.held_state(v, "xdut.xint1", "b", periods)
+    int1 = integrators["xdut.xint1"]
+    held_a = modbench.held_state(v, int1, "xdut.xint1", "a", periods)
+    held_b = modbench.held_state(v, int1, "xdut.xint1", "b", periods)
     leak_a, _, _ = measure.fit_leak(held_a[first:], decision[first:])
     leak_b, _, _ = measure.fit_leak(held_b[first + 1:], decision[first:-1])
 
@@ -50,7 +52,8 @@ def main():
     print(f"loop_leak_a_pct = {100 * leak_a:.4f}")
     print(f"loop_leak_b_pct = {100 * leak_b:.4f}")
     for cell, current in (("int1", modbench.J1), ("int2", modbench.J2)):
-        mean = modbench.mean_cell_current(v, f"xdut.x{cell}", first)
+        path = f"xdut.x{cell}"
+        mean = modbench.mean_cell_current(v, integrators[path], path, first)
         print(f"cell_current_{cell}_pct = {100 * (mean / current - 1):.3f}")
     print(f"u1_low_d = {held_a[first:].min():.4f}")
     print(f"u1_high_d = {held_a[first:].max():.4f}")
@@ -62,6 +65,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, KeyError) as err:
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
         print(f"modulator_dc failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Whole-modulator transient runs in ngspice, and the codes read back from them."""
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ec, measure
+from .netlist import Cell
 from .rawfile import transient
 
 CLOCK_HZ = 40.96e6
@@ -18,7 +20,7 @@ BOOSTED = ["p1ah", "p2ah"]
 D_AMPS = 25e-6
 J1 = 100e-6
 J2 = 50e-6
-MEMORY = {"a": ("xmmap", "xmman"), "b": ("xmmbp", "xmmbn")}
+INTEGRATORS = {"xint1": "integrator1", "xint2": "integrator2", "xi1": "integrator1", "xi2": "integrator2"}
 PROBES = ["v(xdut.xclock.vddh)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.link_p)", "v(xdut.link_n)",
           "v(xdut.xint1.gate_a_p)", "v(xdut.xint1.gate_a_n)", "v(xdut.xint2.gate_a_p)", "v(xdut.xint2.gate_a_n)"]
 SPICE_LEVELS = ["spice/wireload.spice", "spice/quantizer.spice", "spice/ullsi.spice"]
@@ -107,6 +109,25 @@ def run_ngspice(deck, workdir):
     return cpu
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)\b")
+
+
+def save_lines(probes, per_line=8):
+    return "\n".join("save " + " ".join(probes[k:k + per_line]) for k in range(0, len(probes), per_line))
+
+
+def run_deck(workdir, name, text):
+    """Write and run a deck, then print every figure that it measured or echoed as name = value."""
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(text)
+    cpu = run_ngspice(path, workdir)
+    for line in (Path(workdir) / f"{name}.log").read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            print(f"{match.group(1)} = {match.group(2)}")
+    return cpu
+
+
 def simulate(workdir, name, **deck):
     """Write and run the deck once, on the one solver setting; returns CPU seconds."""
     path = Path(workdir) / f"{name}.sp"
@@ -114,16 +135,26 @@ def simulate(workdir, name, **deck):
     return run_ngspice(path, workdir)
 
 
-def memory_current(path, device):
-    """Drain current of a memory transistor, path being the integrator's instance (xdut.xint1)."""
-    return f"@n.{path}.{device}.nsg13_lv_nmos[ids]"
+def integrators(netlist, paths=("xdut.xint1", "xdut.xint2")):
+    """The integrators under their instance paths, read from the netlist by connection."""
+    return {path: Cell.read(netlist, INTEGRATORS[path.split(".")[-1]]) for path in paths}
 
 
-def memory_saves(paths=("xdut.xint1", "xdut.xint2")):
-    return [memory_current(path, device) for path in paths for pair in MEMORY.values() for device in pair]
+def memory_current(integrator, path, cell, side):
+    """Fingers of one memory transistor as (vector, sign); their sum is the current from fold to vss."""
+    return [(finger.current(path), finger.sign) for finger in integrator.memory(cell, side)]
 
 
-def held_state(vectors, path, cell, periods, unit=D_AMPS):
+def memory_saves(integrators):
+    return [probe for path, integrator in integrators.items()
+            for cell in "ab" for side in "pn" for probe, _ in memory_current(integrator, path, cell, side)]
+
+
+def side_current(vectors, integrator, path, cell, side):
+    return sum(sign * vectors[f"i({probe})"] for probe, sign in memory_current(integrator, path, cell, side))
+
+
+def held_state(vectors, integrator, path, cell, periods, unit=D_AMPS):
     """Differential state held by one cell, (Ip - In)/2 in units of D, once a period.
 
     Cell a holds in phi2 and cell b in phi1; each is read 8 ns into its hold phase.
@@ -133,15 +164,15 @@ def held_state(vectors, path, cell, periods, unit=D_AMPS):
     instants = np.arange(periods) * PERIOD + offset
     if instants[-1] > t[-1]:
         raise ValueError("run ends before the last hold instant")
-    p, n = (np.interp(instants, t, vectors[f"i({memory_current(path, d)})"]) for d in MEMORY[cell])
+    p, n = (np.interp(instants, t, side_current(vectors, integrator, path, cell, side)) for side in "pn")
     return (p - n) / 2 / unit
 
 
-def mean_cell_current(vectors, path, first_period):
+def mean_cell_current(vectors, integrator, path, first_period):
     """Mean current of the four memory transistors of an integrator from a period on."""
     t = vectors["time"]
     keep = t >= first_period * PERIOD
-    waves = [vectors[f"i({memory_current(path, d)})"][keep] for pair in MEMORY.values() for d in pair]
+    waves = [side_current(vectors, integrator, path, cell, side)[keep] for cell in "ab" for side in "pn"]
     return float(np.mean([np.trapezoid(w, t[keep]) / np.ptp(t[keep]) for w in waves]))
 
 

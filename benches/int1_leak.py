@@ -1,4 +1,12 @@
-int1_leak: pole, cell currents and headroom of integrator1 loaded by integrator2
+"""Pole, cell currents and headroom of integrator1 loaded by integrator2, probed by connection."""
+import sys
+
+from ullsi import modbench
+from ullsi.netlist import Cell, current_expression
+
+TITLE = "* int1_leak: pole, cell currents and headroom of integrator1 loaded by integrator2"
+
+CIRCUIT = """\
 .param per=24.414n n0=20
 .param t0={0.5n + n0*per}
 .option reltol=1e-3 klu
@@ -78,19 +86,13 @@ icn 0 l2n pwl(0 0 {t0+per+6n} 0 {t0+per+6.2n} 5u {t0+2*per+6n} 5u {t0+2*per+6.2n
 + {t0+15*per+6n} 10u {t0+15*per+6.2n} 5u {t0+16*per+6n} 5u {t0+16*per+6.2n} 0
 + {t0+17*per+6n} 0 {t0+17*per+6.2n} -5u)
 
+"""
+
+CONTROL = """\
 .control
 set num_threads=1
 save i(vmp) i(vmn) i(vq2p) i(vq2n) v(p1ah) v(p2ah) v(p1) v(p2) v(inp) v(inn)
-+ @n.xi1.xmmap.nsg13_lv_nmos[ids] @n.xi1.xmman.nsg13_lv_nmos[ids] @n.xi1.xmmbp.nsg13_lv_nmos[ids] @n.xi1.xmmbn.nsg13_lv_nmos[ids]
-+ @n.xi2.xmmap.nsg13_lv_nmos[ids] @n.xi2.xmman.nsg13_lv_nmos[ids] @n.xi2.xmmbp.nsg13_lv_nmos[ids] @n.xi2.xmmbn.nsg13_lv_nmos[ids]
-foreach x xi1 xi2
-  foreach d xmmap xmman xmmbp xmmbn xmkp xmkn
-    save @n.{$x}.{$d}.nsg13_lv_nmos[vds] @n.{$x}.{$d}.nsg13_lv_nmos[vdss]
-  end
-  foreach d xmfp xmfn xmcp xmcn
-    save @n.{$x}.{$d}.nsg13_lv_pmos[vds] @n.{$x}.{$d}.nsg13_lv_pmos[vdss]
-  end
-end
+<<saves>>
 tran 0.2n 1125n 0 0.5n uic
 
 
@@ -98,7 +100,7 @@ let per = 24.414e-9
 let t0 = 0.5e-9 + 20*per
 
 * integrator1: state of cell a, read in phi2 while it holds
-let state1 = (@n.xi1.xmmap.nsg13_lv_nmos[ids] - @n.xi1.xmman.nsg13_lv_nmos[ids])/2
+let state1 = (<<xi1.a.p>> - <<xi1.a.n>>)/2
 let ta = t0 + 5*per + 16e-9
 let tb = t0 + 13*per + 16e-9
 let tc = t0 + 17*per + 16e-9
@@ -117,7 +119,7 @@ echo "peak_int1_ua = $&peak1"
 
 * integrator2: state of cell a, read in phi1 while it holds; its leak is not fitted here,
 * because the bench cancels only the ideal copy of integrator1's state
-let state2 = (@n.xi2.xmmap.nsg13_lv_nmos[ids] - @n.xi2.xmman.nsg13_lv_nmos[ids])/2
+let state2 = (<<xi2.a.p>> - <<xi2.a.n>>)/2
 let tp = t0 + 4*per + 8e-9
 meas tran peak2 find state2 at=$&tp
 let peak2 = 1e6*peak2
@@ -126,8 +128,8 @@ echo "peak_int2_ua = $&peak2"
 * mean cell current over both holds, whole periods
 let tf = t0 + 6*per
 let tg = t0 + 13*per
-let mean1 = (@n.xi1.xmmap.nsg13_lv_nmos[ids] + @n.xi1.xmman.nsg13_lv_nmos[ids] + @n.xi1.xmmbp.nsg13_lv_nmos[ids] + @n.xi1.xmmbn.nsg13_lv_nmos[ids])/4
-let mean2 = (@n.xi2.xmmap.nsg13_lv_nmos[ids] + @n.xi2.xmman.nsg13_lv_nmos[ids] + @n.xi2.xmmbp.nsg13_lv_nmos[ids] + @n.xi2.xmmbn.nsg13_lv_nmos[ids])/4
+let mean1 = (<<xi1.a.p>> + <<xi1.a.n>> + <<xi1.b.p>> + <<xi1.b.n>>)/4
+let mean2 = (<<xi2.a.p>> + <<xi2.a.n>> + <<xi2.b.p>> + <<xi2.b.n>>)/4
 meas tran j1 avg mean1 from=$&tf to=$&tg
 meas tran j2 avg mean2 from=$&tf to=$&tg
 let j1 = 100*j1/100e-6
@@ -152,29 +154,10 @@ foreach k 1 2
   let tw3 = tw1 + 1.8e-9
   let tw4 = tw2 + 1.8e-9
   let worst = 1
-  foreach d xmmap xmman xmmbp xmmbn xmkp xmkn
-    let margin = @n.xi{$k}.{$d}.nsg13_lv_nmos[vds] - @n.xi{$k}.{$d}.nsg13_lv_nmos[vdss]
-    meas tran m min margin from=$&tw1 to=$&tw3
-    meas tran m2 min margin from=$&tw2 to=$&tw4
-    let count = count + 1
-    if m < worst
-      let worst = m
-    end
-    if m2 < worst
-      let worst = m2
-    end
-  end
-  foreach d xmfp xmfn xmcp xmcn
-    let margin = abs(@n.xi{$k}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xi{$k}.{$d}.nsg13_lv_pmos[vdss])
-    meas tran m min margin from=$&tw1 to=$&tw3
-    meas tran m2 min margin from=$&tw2 to=$&tw4
-    let count = count + 1
-    if m < worst
-      let worst = m
-    end
-    if m2 < worst
-      let worst = m2
-    end
+  if $k = 1
+<<xi1.headroom>>
+  else
+<<xi2.headroom>>
   end
   if $k = 1
     let worst1 = worst
@@ -182,8 +165,8 @@ foreach k 1 2
     let worst2 = worst
   end
 end
-if count < 20
-  echo "error: headroom read on $&count devices of 20"
+if count < <<count>>
+  echo "error: headroom read on $&count devices of <<count>>"
   quit 1
 end
 let worst1 = 1000*worst1
@@ -192,3 +175,79 @@ echo "headroom_mv = $&worst1"
 echo "headroom_int2_mv = $&worst2"
 .endc
 .end
+"""
+
+INSTANCES = {"xi1": "integrator1", "xi2": "integrator2"}
+
+# a swapped finger reads its vds with the opposite sign, so it takes the magnitude like a pmos
+MARGIN = {
+    "nmos": "let margin = @n.{path}.{$d}.nsg13_lv_nmos[vds] - @n.{path}.{$d}.nsg13_lv_nmos[vdss]",
+    "swapped": "let margin = abs(@n.{path}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{path}.{$d}.nsg13_lv_nmos[vdss])",
+    "pmos": "let margin = abs(@n.{path}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{path}.{$d}.nsg13_lv_pmos[vdss])",
+}
+
+
+def stacks(cell):
+    """Devices of the fold and sink stacks, grouped by how their margin is read."""
+    groups = {"nmos": [], "swapped": [], "pmos": []}
+    for side in "pn":
+        for finger in cell.memory("a", side) + cell.memory("b", side) + cell.sinks(side):
+            groups["nmos" if finger.sign > 0 else "swapped"].append(finger.device)
+    for side in "pn":
+        groups["pmos"] += [finger.device for finger in cell.folds(side) + cell.cascodes(side)]
+    return groups
+
+
+def headroom(path, groups):
+    lines = []
+    for kind, devices in groups.items():
+        if not devices:
+            continue
+        lines += [
+            "    foreach d " + " ".join(device.name.lower() for device in devices),
+            "      " + MARGIN[kind].replace("{path}", path),
+            "      meas tran m min margin from=$&tw1 to=$&tw3",
+            "      meas tran m2 min margin from=$&tw2 to=$&tw4",
+            "      let count = count + 1",
+            "      if m < worst",
+            "        let worst = m",
+            "      end",
+            "      if m2 < worst",
+            "        let worst = m2",
+            "      end",
+            "    end",
+        ]
+    return "\n".join(lines)
+
+
+def deck(header, netlist):
+    control, saves, count = CONTROL, [], 0
+    for path, name in INSTANCES.items():
+        cell = Cell.read(netlist, name)
+        for memory in "ab":
+            for side in "pn":
+                fingers = cell.memory(memory, side)
+                control = control.replace(f"<<{path}.{memory}.{side}>>", current_expression(fingers, path))
+                saves += [finger.current(path) for finger in fingers]
+        groups = stacks(cell)
+        control = control.replace(f"<<{path}.headroom>>", headroom(path, groups))
+        for kind, devices in groups.items():
+            model = "nsg13_lv_pmos" if kind == "pmos" else "nsg13_lv_nmos"
+            saves += [f"@n.{path}.{d.name.lower()}.{model}[{q}]" for d in devices for q in ("vds", "vdss")]
+            count += len(devices)
+    control = control.replace("<<saves>>", modbench.save_lines(saves))
+    control = control.replace("<<count>>", str(count))
+    return "\n".join([TITLE, f".include {header}", f".include {netlist}", CIRCUIT + control])
+
+
+def main():
+    header, netlist, workdir, _ = modbench.env_paths()
+    modbench.run_deck(workdir, "int1_leak", deck(header, netlist))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
+        print(f"int1_leak failed: {err}", file=sys.stderr)
+        sys.exit(1)

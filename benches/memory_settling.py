@@ -1,4 +1,12 @@
-memory_settling: integrator1 cell a, held-current error after a full-scale step and a dac step
+"""Held-current error of integrator1 cell a after a full-scale step and a dac step."""
+import sys
+
+from ullsi import modbench
+from ullsi.netlist import Cell, current_expression
+
+TITLE = "* memory_settling: integrator1 cell a, held-current error after a full-scale step and a dac step"
+
+CIRCUIT = """\
 .param per=24.414n
 .param nstep=16
 .param tstep={nstep*per}
@@ -73,18 +81,21 @@ vqbnr ibnqr 0 0.6
 
 .option reltol=1e-3 klu
 
+"""
+
+CONTROL = """\
 .control
 set num_threads=1
-save vdd p1ah q1ah @n.xdut.xmmap.nsg13_lv_nmos[ids] @n.xdut.xmman.nsg13_lv_nmos[ids]
-+ @n.xref.xmmap.nsg13_lv_nmos[ids] @n.xref.xmman.nsg13_lv_nmos[ids]
+save vdd p1ah q1ah
+<<saves>>
 run
 let per = 24.414e-9
 let tstep = 16*per
 let tprev = tstep - per
 meas tran vdd_level find v(vdd) at=$&tstep
 let half = vdd_level/2
-let diff = (@n.xdut.xmmap.nsg13_lv_nmos[ids] - @n.xdut.xmman.nsg13_lv_nmos[ids])/2
-let diffr = (@n.xref.xmmap.nsg13_lv_nmos[ids] - @n.xref.xmman.nsg13_lv_nmos[ids])/2
+let diff = (<<xdut.p>> - <<xdut.n>>)/2
+let diffr = (<<xref.p>> - <<xref.n>>)/2
 
 * held values, 3 ns after each gate switch opens
 meas tran open_before when p1ah=$&half fall=1 from=$&tprev
@@ -106,3 +117,29 @@ echo "step_ua = $&step_ua"
 echo "error_pct = $&err"
 .endc
 .end
+"""
+
+
+def deck(header, netlist):
+    cell = Cell.read(netlist, "integrator1")
+    control, saves = CONTROL, []
+    for path in ("xdut", "xref"):
+        for side in "pn":
+            fingers = cell.memory("a", side)
+            control = control.replace(f"<<{path}.{side}>>", current_expression(fingers, path))
+            saves += [finger.current(path) for finger in fingers]
+    control = control.replace("<<saves>>", modbench.save_lines(saves))
+    return "\n".join([TITLE, f".include {header}", f".include {netlist}", CIRCUIT + control])
+
+
+def main():
+    header, netlist, workdir, _ = modbench.env_paths()
+    modbench.run_deck(workdir, "memory_settling", deck(header, netlist))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
+        print(f"memory_settling failed: {err}", file=sys.stderr)
+        sys.exit(1)

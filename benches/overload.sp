@@ -1,43 +1,0 @@
-* ullsi overload: +0.5 FS, 1.2 FS, +0.5 FS
-.include spice/wireload.spice
-.include spice/quantizer.spice
-.include spice/ullsi.spice
-
-.param period=24.414n
-
-* supply and references
-* the supply ramps up with every node at zero, driving vdd directly
-vsupply vdd 0 pwl(0 0 20n {vdd})
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
-rclock clock_source clk 50
-ireference vdd iref 10u
-rreference vdd iref 100meg
-
-* input: 60 periods at 10 uA, 40 at 24 uA, 40 at 10 uA, 1 ns edges
-iinp 0 inp pwl(0 10u 1.46484u 10u 1.46584u 24u 2.44141u 24u 2.44241u 10u 3.41797u 10u)
-rinp inp 0 1meg
-cinp inp 0 200f
-iinn inn 0 pwl(0 10u 1.46484u 10u 1.46584u 24u 2.44141u 24u 2.44241u 10u 3.41797u 10u)
-rinn inn 0 1meg
-cinn inn 0 200f
-
-xdut vdd 0 inp inn iref clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 ullsi
-cload0 therm0 0 10f
-cload1 therm1 0 10f
-cload2 therm2 0 10f
-cload3 therm3 0 10f
-cload4 therm4 0 10f
-cload5 therm5 0 10f
-cload6 therm6 0 10f
-
-* the whole loop runs with KLU from a power-up (KLU cannot find the operating point) at
-* reltol 1e-3, as the modulator_dc bench does
-.option reltol=1e-3 klu
-
-.control
-set num_threads=1
-save @n.xdut.xint1.xmmap.nsg13_lv_nmos[ids] @n.xdut.xint1.xmman.nsg13_lv_nmos[ids] @n.xdut.xint2.xmmap.nsg13_lv_nmos[ids] @n.xdut.xint2.xmman.nsg13_lv_nmos[ids]
-tran 0.2n 3.42u 0 0.5n uic
-write overload.raw
-.endc
-.end
