@@ -1,4 +1,12 @@
-int1_noise: sampled thermal noise of integrator1, static phi1, cell a tracking
+"""Sampled thermal noise of integrator1 and its split over the devices, found by connection."""
+import sys
+
+from ullsi import modbench
+from ullsi.netlist import Cell
+
+TITLE = "* int1_noise: sampled thermal noise of integrator1, static phi1, cell a tracking"
+
+CIRCUIT = """\
 .param vboost=1.5
 
 vdd vdd 0 {vdd}
@@ -67,13 +75,16 @@ eheldg heldg 0 xi1.gate_a_p xi1.gate_a_n 0.5
 eheldc held heldg xi1.cap_a_p xi1.cap_a_n 0.5
 rheld held 0 1g
 
+"""
+
+CONTROL = """\
 .control
 set num_threads=1
 op
-let gm = @n.xi1.xmmap.nsg13_lv_nmos[gm]
+let gm = <<gm>>
 set gmv = "$&gm"
-let gate_c = @n.xi1.xmmap.nsg13_lv_nmos[cgg] + @n.xi1.xmop.nsg13_lv_nmos[cgg]
-let plate_c = @c.xi1.xcap.c1[capacitance]
+let gate_c = <<gate_c>>
+let plate_c = <<plate_c>>
 let weight = gate_c/(gate_c + plate_c)
 echo "gate_share = $&weight"
 alter eheldg gain = $&weight
@@ -103,28 +114,7 @@ end
 let w[k] = w[k] + f[0] + low + (f[1] - f[0])/2
 
 let total = mean(onoise_spectrum^2*w)*n
-let fold = 0
-foreach d xmfp.nsg13_lv_pmos xmfn.nsg13_lv_pmos
-  let fold = fold + mean(onoise_n.xi1.{$d}^2*w)*n
-end
-let sink = 0
-foreach d xmkp.nsg13_lv_nmos xmkn.nsg13_lv_nmos
-  let sink = sink + mean(onoise_n.xi1.{$d}^2*w)*n
-end
-let memory = 0
-foreach d xmmap.nsg13_lv_nmos xmmbp.nsg13_lv_nmos xmman.nsg13_lv_nmos xmmbn.nsg13_lv_nmos
-  let memory = memory + mean(onoise_n.xi1.{$d}^2*w)*n
-end
-let other = 0
-foreach d xmcp.nsg13_lv_pmos xmcn.nsg13_lv_pmos xmpcp.nsg13_lv_pmos xmpcn.nsg13_lv_pmos xsip.nsg13_lv_pmos xsin.nsg13_lv_pmos xsdp.nsg13_lv_pmos xsdn.nsg13_lv_pmos xmdfp.nsg13_lv_pmos xmdfn.nsg13_lv_pmos xmdcp.nsg13_lv_pmos xmdcn.nsg13_lv_pmos xmed.nsg13_lv_pmos xmem.nsg13_lv_pmos xmrd.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmnp.nsg13_lv_pmos
-  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
-end
-foreach d xmxp.nsg13_lv_nmos xmxn.nsg13_lv_nmos xsap.nsg13_lv_nmos xsan.nsg13_lv_nmos xsbp.nsg13_lv_nmos xsbn.nsg13_lv_nmos xdap.nsg13_lv_nmos xdan.nsg13_lv_nmos xdbp.nsg13_lv_nmos xdbn.nsg13_lv_nmos xmep.nsg13_lv_nmos xmen.nsg13_lv_nmos xmes.nsg13_lv_nmos xmer.nsg13_lv_nmos xmrk.nsg13_lv_nmos xmbn.nsg13_lv_nmos xmnd.nsg13_lv_nmos xmdsp.nsg13_lv_nmos xmdsn.nsg13_lv_nmos xmdp.nsg13_lv_nmos xmdn.nsg13_lv_nmos xmop.nsg13_lv_nmos xmon.nsg13_lv_nmos xmocp.nsg13_lv_nmos xmocn.nsg13_lv_nmos
-  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
-end
-foreach d xrzap.nr1 xrzan.nr1 xrzbp.nr1 xrzbn.nr1
-  let other = other + mean(onoise_n.xi1.{$d}^2*w)*n
-end
+<<groups>>
 
 let share_fold = 100*fold/total
 let share_sink = 100*sink/total
@@ -168,3 +158,47 @@ let snr = 10*log10((10e-6)^2/2/(2*noise/64))
 echo "snr_db = $&snr"
 .endc
 .end
+"""
+
+PATH = "xi1"
+PER_LINE = 12
+
+
+def group_sum(name, devices):
+    vectors = [v for v in (device.noise(PATH) for device in devices) if v]
+    lines = [f"let {name} = 0"]
+    for k in range(0, len(vectors), PER_LINE):
+        lines += ["foreach d " + " ".join(vectors[k:k + PER_LINE]),
+                  f"  let {name} = {name} + mean({{$d}}^2*w)*n",
+                  "end"]
+    return "\n".join(lines)
+
+
+def deck(header, netlist):
+    cell = Cell.read(netlist, "integrator1")
+    memory = cell.memory("a", "p")
+
+    # a swapped finger reports its gm with the sign of its reversed current
+    gm = " + ".join(f"@{f.device.probe(PATH)}[gm]" if f.sign > 0 else f"abs(@{f.device.probe(PATH)}[gm])"
+                    for f in memory)
+    gate = " + ".join(f"@{f.device.probe(PATH)}[cgg]" for f in memory + cell.copy("p"))
+    plate = " + ".join(f"@{d.probe(PATH)}[capacitance]" for d in cell.capacitor("cap_a_p"))
+    groups = cell.noise_groups()
+    sums = "\n".join(group_sum(name, groups[name]) for name in ("fold", "sink", "memory", "other"))
+
+    control = CONTROL.replace("<<gm>>", gm).replace("<<gate_c>>", gate).replace("<<plate_c>>", plate)
+    control = control.replace("<<groups>>", sums)
+    return "\n".join([TITLE, f".include {header}", f".include {netlist}", CIRCUIT + control])
+
+
+def main():
+    header, netlist, workdir, _ = modbench.env_paths()
+    modbench.run_deck(workdir, "int1_noise", deck(header, netlist))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
+        print(f"int1_noise failed: {err}", file=sys.stderr)
+        sys.exit(1)
