@@ -129,6 +129,19 @@ Integrator2 headroom 48 mV at slow_hot
    margin at slow_hot is 48 mV. Its leak is not fitted, because the bench cancels only the ideal copy
    of integrator1's state.
 
+Integrator probes missing on the extracted netlist
+   Several benches read the memory currents, gm, gate capacitance and noise of integrator1 by
+   schematic device name (XMMAp and the others). Magic renumbers the devices (X0, X1, ...) and
+   splits every multi-finger device into unit fingers, some with drain and source swapped, so these
+   probes would have printed nothing on the layout. The benches now find the devices by the nets
+   that they join, sum the fingers with the sign that their orientation gives, and stop with an
+   error when a group is empty. int1_leak, memory_settling, overload and int1_noise write their own
+   decks for this.
+
+Bench voided by its own figure error_pct
+   The check for ngspice errors took every log line that begins with "error" as one, so the printed
+   figure error_pct of memory_settling stopped the bench. The check now matches the word alone.
+
 Sizing comparison
 ~~~~~~~~~~~~~~~~~
 

@@ -103,7 +103,7 @@ def run_ngspice(deck, workdir):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines()
-           if l.lower().startswith(("error", "fatal")) or "timestep too small" in l.lower()]
+           if re.match(r"(error|fatal)\b", l.lower()) or "timestep too small" in l.lower()]
     if status != 0 or bad:
         raise RuntimeError(f"ngspice failed ({status}) on {deck}: {bad[:3]}")
     return cpu
