@@ -179,22 +179,19 @@ echo "headroom_int2_mv = $&worst2"
 
 INSTANCES = {"xi1": "integrator1", "xi2": "integrator2"}
 
-# a swapped finger reads its vds with the opposite sign, so it takes the magnitude like a pmos
 MARGIN = {
     "nmos": "let margin = @n.{path}.{$d}.nsg13_lv_nmos[vds] - @n.{path}.{$d}.nsg13_lv_nmos[vdss]",
-    "swapped": "let margin = abs(@n.{path}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{path}.{$d}.nsg13_lv_nmos[vdss])",
     "pmos": "let margin = abs(@n.{path}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{path}.{$d}.nsg13_lv_pmos[vdss])",
 }
 
 
 def stacks(cell):
-    """Devices of the fold and sink stacks, grouped by how their margin is read."""
-    groups = {"nmos": [], "swapped": [], "pmos": []}
+    """Devices of the fold and sink stacks, nmos and pmos."""
+    groups = {"nmos": [], "pmos": []}
     for side in "pn":
-        for finger in cell.memory("a", side) + cell.memory("b", side) + cell.sinks(side):
-            groups["nmos" if finger.sign > 0 else "swapped"].append(finger.device)
+        groups["nmos"] += [f.device for f in cell.memory("a", side) + cell.memory("b", side) + cell.sinks(side)]
     for side in "pn":
-        groups["pmos"] += [finger.device for finger in cell.folds(side) + cell.cascodes(side)]
+        groups["pmos"] += [f.device for f in cell.folds(side) + cell.cascodes(side)]
     return groups
 
 

@@ -178,9 +178,7 @@ def deck(header, netlist):
     cell = Cell.read(netlist, "integrator1")
     memory = cell.memory("a", "p")
 
-    # a swapped finger reports its gm with the sign of its reversed current
-    gm = " + ".join(f"@{f.device.probe(PATH)}[gm]" if f.sign > 0 else f"abs(@{f.device.probe(PATH)}[gm])"
-                    for f in memory)
+    gm = " + ".join(f"@{f.device.probe(PATH)}[gm]" for f in memory)
     gate = " + ".join(f"@{f.device.probe(PATH)}[cgg]" for f in memory + cell.copy("p"))
     plate = " + ".join(f"@{d.probe(PATH)}[capacitance]" for d in cell.capacitor("cap_a_p"))
     groups = cell.noise_groups()

@@ -134,9 +134,11 @@ Integrator probes missing on the extracted netlist
    schematic device name (XMMAp and the others). Magic renumbers the devices (X0, X1, ...) and
    splits every multi-finger device into unit fingers, some with drain and source swapped, so these
    probes would have printed nothing on the layout. The benches now find the devices by the nets
-   that they join, sum the fingers with the sign that their orientation gives, and stop with an
-   error when a group is empty. int1_leak, memory_settling, overload and int1_noise write their own
-   decks for this.
+   that they join, sum the fingers, and stop with an error when a group is empty. int1_leak,
+   memory_settling, overload and int1_noise write their own decks for this. A first cut subtracted
+   the swapped fingers and read a zero state, because PSP reports ids, vds and gm of a swapped
+   finger in its conduction direction (+22 uA and +0.88 V for a memory finger with its drain on
+   vss), so every finger adds with a plus sign.
 
 Bench voided by its own figure error_pct
    The check for ngspice errors took every log line that begins with "error" as one, so the printed

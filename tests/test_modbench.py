@@ -106,5 +106,5 @@ def test_held_state_sums_swapped_fingers():
         whole = single[f"i(@n.xdut.xint1.{name}.nsg13_lv_nmos[ids])"]
         first, second = (probe for probe, _ in modbench.memory_current(fingers, "xdut.xint1", "a", side))
         v[f"i({first})"] = 0.5 * whole
-        v[f"i({second})"] = -0.5 * whole
+        v[f"i({second})"] = 0.5 * whole
     assert modbench.held_state(v, fingers, "xdut.xint1", "a", 4) == pytest.approx([0.5, -1.0, 2.0, 0.25])

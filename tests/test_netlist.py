@@ -56,30 +56,30 @@ Cw0 fold_p vss 1.2e-15
 
 
 def names(fingers):
-    return [(finger.device.name, finger.sign) for finger in fingers]
+    return [(finger.device.name, finger.swapped) for finger in fingers]
 
 
 def test_schematic_memory_device_and_probe():
     cell = Cell(netlist.subckt(SCHEMATIC, "integrator1"))
     fingers = cell.memory("a", "p")
-    assert names(fingers) == [("XMMAp", 1)]
+    assert names(fingers) == [("XMMAp", False)]
     assert fingers[0].current("xdut.xint1") == "@n.xdut.xint1.xmmap.nsg13_lv_nmos[ids]"
     assert netlist.current_expression(fingers, "xi1") == "@n.xi1.xmmap.nsg13_lv_nmos[ids]"
-    assert names(cell.copy("p")) == [("XMOp", 1)]
+    assert names(cell.copy("p")) == [("XMOp", False)]
     assert [d.name for d in cell.capacitor("cap_a_p")] == ["XCAp"]
     assert cell.capacitor("cap_a_p")[0].probe("xi1") == "c.xi1.xcap.c1"
 
 
 def test_extracted_fingers_carry_their_orientation():
     cell = Cell(netlist.subckt(EXTRACTED, "integrator1"))
-    assert names(cell.memory("a", "p")) == [("X0", -1), ("X1", 1), ("X2", -1)]
-    assert names(cell.memory("b", "n")) == [("X10", -1)]
-    assert names(cell.copy("p")) == [("X5", -1)]
-    assert names(cell.sinks("n")) == [("X13", -1)]
+    assert names(cell.memory("a", "p")) == [("X0", True), ("X1", False), ("X2", True)]
+    assert names(cell.memory("b", "n")) == [("X10", True)]
+    assert names(cell.copy("p")) == [("X5", True)]
+    assert names(cell.sinks("n")) == [("X13", True)]
     assert [f.device.name for f in cell.folds("p")] == ["X6", "X7"]
     expression = netlist.current_expression(cell.memory("a", "p"), "xi1")
-    assert expression == ("(-@n.xi1.x0.nsg13_lv_nmos[ids] + @n.xi1.x1.nsg13_lv_nmos[ids]"
-                          " - @n.xi1.x2.nsg13_lv_nmos[ids])")
+    assert expression == ("(@n.xi1.x0.nsg13_lv_nmos[ids] + @n.xi1.x1.nsg13_lv_nmos[ids]"
+                          " + @n.xi1.x2.nsg13_lv_nmos[ids])")
 
 
 def test_noise_groups_cover_every_device_once():
@@ -101,7 +101,7 @@ def test_cell_without_memory_device_fails():
     cell = Cell(netlist.subckt(text, "integrator1"))
     with pytest.raises(NetlistError, match="gate_a_p"):
         cell.memory("a", "p")
-    assert names(cell.memory("a", "n")) == [("XMMAn", 1)]
+    assert names(cell.memory("a", "n")) == [("XMMAn", False)]
 
 
 def test_missing_subcircuit_fails():

@@ -56,9 +56,13 @@ class Device:
 
 @dataclass(frozen=True)
 class Finger:
-    """A transistor of a branch, and the sign that turns its [ids] into the branch current."""
+    """A transistor of a branch; swapped when its netlist drain is the branch's far end."""
     device: Device
-    sign: int
+    swapped: bool = False
+
+    # PSP reports ids, vds and gm of a swapped finger in its conduction direction (a memory finger
+    # with its drain on vss reads +22 uA and vds +0.88 V), so every finger adds with a plus sign
+    sign = 1
 
     def current(self, path):
         return f"@{self.device.probe(path)}[ids]"
@@ -123,16 +127,16 @@ class Cell:
 
     def mos(self, model, gate, ends):
         """Transistors of a model with that gate and one of whose drain and source is ends[0],
-        the other ends[1] (any net for None); the sign is -1 where the drain is ends[1]."""
+        the other ends[1] (any net for None)."""
         fingers = []
         for device in self.devices:
             if device.model != model or device.gate != gate:
                 continue
             first, other = ends
             if device.drain == first and other in (None, device.source):
-                fingers.append(Finger(device, 1))
+                fingers.append(Finger(device))
             elif device.source == first and other in (None, device.drain):
-                fingers.append(Finger(device, -1))
+                fingers.append(Finger(device, swapped=True))
         return fingers
 
     def need(self, fingers, what):
@@ -184,9 +188,7 @@ class Cell:
 
 def current_expression(fingers, path):
     """ngspice expression for the summed current of a branch, as a plain probe for one finger."""
-    terms = [("- " if finger.sign < 0 else "+ ") + finger.current(path) for finger in fingers]
-    text = " ".join(terms)
-    text = text[2:] if text.startswith("+ ") else "-" + text[2:]
+    text = " + ".join(finger.current(path) for finger in fingers)
     return text if len(fingers) == 1 else f"({text})"
 
 
