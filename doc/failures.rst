@@ -361,3 +361,17 @@ DC error at typ, -2.39 %FS against ±2 %FS
    the share of pin charge is about zero, although the pins move by 270 to 490 mV between the phases.
    The int1_leak bench read low because it ran on ideal pulses with symmetric states and another
    solver setting than the loop.
+
+Benches
+-------
+
+A nominal int1_offset run started 30 mismatch samples
+   signoff sim runs every sample of a row with samples = 30 and runs them in parallel, so a run
+   meant as one nominal check started eight simulations at once. It was stopped, and the nominal
+   run was repeated with --samples 0.
+
+Inner nets unnamed on a layout that does not match the schematic
+   On the layout of an earlier integrator1 sizing, signoff's extraction kept Magic's own names for
+   the inner nets (well_..., net_...), because net names come from the match against the
+   schematic. The benches then stop with "no memory device on gate_a_p". The benches can only read
+   a layout that matches the current schematic.
