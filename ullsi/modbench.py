@@ -118,6 +118,8 @@ def save_lines(probes, per_line=8):
 
 def run_deck(workdir, name, text):
     """Write and run a deck, then print every figure that it measured or echoed as name = value."""
+    if "<<" in text:
+        raise ValueError(f"{name}: deck left with an unfilled probe, {text[text.index('<<'):][:40]}")
     path = Path(workdir) / f"{name}.sp"
     path.write_text(text)
     cpu = run_ngspice(path, workdir)
