@@ -129,6 +129,21 @@ Integrator2 headroom 48 mV at slow_hot
    margin at slow_hot is 48 mV. Its leak is not fitted, because the bench cancels only the ideal copy
    of integrator1's state.
 
+Integrator probes missing on the extracted netlist
+   Several benches read the memory currents, gm, gate capacitance and noise of integrator1 by
+   schematic device name (XMMAp and the others). Magic renumbers the devices (X0, X1, ...) and
+   splits every multi-finger device into unit fingers, some with drain and source swapped, so these
+   probes would have printed nothing on the layout. The benches now find the devices by the nets
+   that they join, sum the fingers, and stop with an error when a group is empty. int1_leak,
+   memory_settling, overload and int1_noise write their own decks for this. A first cut subtracted
+   the swapped fingers and read a zero state, because PSP reports ids, vds and gm of a swapped
+   finger in its conduction direction (+22 uA and +0.88 V for a memory finger with its drain on
+   vss), so every finger adds with a plus sign.
+
+Bench voided by its own figure error_pct
+   The check for ngspice errors took every log line that begins with "error" as one, so the printed
+   figure error_pct of memory_settling stopped the bench. The check now matches the word alone.
+
 Sizing comparison
 ~~~~~~~~~~~~~~~~~
 
@@ -472,3 +487,17 @@ Leak of the extracted integrator1 over 1 % at slow_cold and slow_hot
    (high from 60 fF to 42 fF, fold from 70 fF to 56 fF) and shield tracks brought slow_hot from
    1.41 % to 1.002 %, while slow_cold rose from 0.65 % to 1.22 % (retention above one). The cause of
    that rise is not separated yet. The circuit has to be tuned on the extracted netlist.
+
+Benches
+-------
+
+A nominal int1_offset run started 30 mismatch samples
+   signoff sim runs every sample of a row with samples = 30 and runs them in parallel, so a run
+   meant as one nominal check started eight simulations at once. It was stopped, and the nominal
+   run was repeated with --samples 0.
+
+Inner nets unnamed on a layout that does not match the schematic
+   On the layout of an earlier integrator1 sizing, signoff's extraction kept Magic's own names for
+   the inner nets (well_..., net_...), because net names come from the match against the
+   schematic. The benches then stop with "no memory device on gate_a_p". The benches can only read
+   a layout that matches the current schematic.
