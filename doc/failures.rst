@@ -92,35 +92,37 @@ Held cell floating in the static noise run
    51.3 dB from the static-phase run of the review) was made before this hold was added.
 
 Noise of integrator1 short of 57 dB
-   Open. The redesign moved the noise-limited SNR at 125 C from 51.4 dB to 53.6 dB at typ. The fold
-   source now carries 2.32 J at about 0.3 V of overdrive, because the fold node, the fold cascode and
-   the 0 dBFS peak gate leave it no more at slow_hot, and the memory transistors give about 36 % of the
-   noise. A two-pole track loop was not built.
+   Open. Attempts, each int1_noise at 125 C at typ: the first cut (fold source 3 J at 0.24 V of
+   overdrive) 51.4 dB; the redesign with the fold source at 2.32 J and about 0.3 V 53.6 dB; its
+   variants with the fold source at 2 um per 10 uA (54.0 dB), a 22 um memory capacitor (54.3 dB)
+   and a 36 um memory (53.7 dB); a 26 um capacitor with a lead resistor 55.2 dB; the final sizing
+   (36 um by 1.5 um memory, 24 um capacitor) 53.5 to 54.6 dB over the corners. The fold source and
+   the memory transistors give about 37 % and 32 % of the noise. A larger capacitor buys noise but
+   costs settling at slow_hot (see the track-loop section), and the fold source gets no more than
+   about 0.3 V from the stack, so 57 dB needs a faster track loop that can carry a larger capacitor.
 
 Memory settling 6.9 % at slow_cold against 0.1 %
-   Open. With ideal pulse phases the redesigned cell read 0.47 % at slow_cold (the first cut 0.46 %).
-   On the clock generator's phases, with the dac turning over in the same period as a 20 uA input step
-   (a 40 uA step of the held current) and the pins dumped in phi2, it reads 6.87 %, and the held
-   current overshoots the fully settled one. The wider memory (48 um) and its 0.54 pF capacitor were
-   chosen for noise and leak, the differential track loops have only 51 to 58 degrees of margin, and
-   the fold cascode gate (casc_p) is held by a weak diode and 0.6 pF, so a kick there recovers slowly.
-   Which of these sets the error is not yet separated.
+   Open. On the clock generator's phases, with the dac turning over in the same period as a 20 uA
+   input step and the pins dumped in phi2, the first redesign read 6.87 % at slow_cold, with the held
+   current overshooting the settled one. The damping of the track loop set most of it: the lead
+   resistors and larger capacitors took it to 0.23 to 0.8 % (see the track-loop section), and the
+   final sizing with the one-mirror bias cell and dac reads 0.33 % at slow_cold and 0.29 % at typ.
+   The sizings that reach 0.1 % settle too slowly at slow_hot.
 
 Track-loop margin 51 to 58 degrees in integrator1
-   Open. The stability bench cuts each loop inside the supplied netlist and closes it again through
-   Tian's two injections. The differential track loops of integrator1 cross at 112 to 140 MHz with
-   56 to 58 degrees at typ and 51.5 degrees at slow_cold, against 60. Integrator2's track loops keep
-   69 to 71 degrees at typ and the dump loops 74 and 88 degrees. The common-mode amplifier loops stay
-   4.8 to 5.9 dB below unity gain at every frequency (a gain of one by design, less the sense losses),
-   so no phase margin applies to them, and the cross-copy loops stay more than 40 dB below unity.
+   Closed. The stability bench cuts each loop inside the supplied netlist and closes it again through
+   Tian's two injections. The differential track loops of integrator1 crossed at 112 to 140 MHz with
+   56 to 58 degrees at typ and 51.5 degrees at slow_cold. With the lead resistors and the final
+   sizing the least margin is 65.7 degrees (slow_cold) and 69.5 to 72.9 degrees elsewhere.
 
 Input pins move 154 mV at the sampling instants
-   Open. Judged at the phi1 sampling instants, the first cut's pins moved 17.5 mV over the DC window
-   at typ. The redesigned input switch, a 4 um by 0.5 um PMOS on p1b with no boost, carries the pin
-   current (the input, the dac's 25 uA and the pin source) through roughly 3 kOhm (estimated from
-   its overdrive, not simulated), so the pin follows d by about 150 mV (modulator_dc at typ,
-   154 mV). By the same estimate the 1 MOhm source takes about 0.3 %FS of the DC result. Holding the pin within 20 mV needs about 400 Ohm, a PMOS near 30 um by 0.5 um, or the
-   boosted NMOS switch of the first cut.
+   Open at slow_hot. A 4 um by 0.5 um PMOS input switch on p1b carried the pin current (the input, the
+   dac's 25 uA and the pin source) through about 3 kOhm, so at the phi1 sampling instants the pins
+   moved 154 mV at typ and 388 mV at slow_hot, and the 1 MOhm source took part of the input (dc
+   -5.35 %FS at slow_hot). The switch is now 24 um by 0.13 um in four fingers, and the dump switch
+   matches it: 10.9 mV at typ and 27.5 mV at slow_hot, with dc at slow_hot +0.94 %FS (modulator_dc on
+   an uncommitted state with the 19 um capacitors and no lead resistors). A wider switch puts more
+   capacitance on the fold node, which the track loop pays for in margin.
 
 Integrator2 headroom 48 mV at slow_hot
    Open. Integrator2 is integrator1 at half the current, with its own pin common-mode source
