@@ -38,11 +38,12 @@ Blocks
    * - Cell
      - Contents
    * - integrator1
-     - fully differential SI integrator, J1 = 100 µA; two memory cells a and b per side (48 µm by 2 µm,
-       0.54 pF MIM) share one fold node, which a fold source of 2.32 J and a fold cascode placed from
-       the supply hold; a single sink at 0.2 J with a small cross copy of the other side that cancels
-       its output conductance, common-mode feedback of gain one from one-eighth copies of the tracking
-       cells, unboosted PMOS pin and dump switches, a dump branch in φ2, output copy at 1/4
+     - fully differential SI integrator, J1 = 100 µA; two memory cells a and b per side (36 µm by
+       1.5 µm, 0.86 pF MIM behind a 0.5 µm by 1.5 µm rppd lead resistor) share one fold node, which a
+       fold source of 2.32 J and a fold cascode placed from the supply hold; a single sink at 0.2 J
+       with a small cross copy of the other side that cancels its output conductance, common-mode
+       feedback of gain one from one-eighth copies of the tracking cells, 24 µm by 0.13 µm PMOS pin and
+       dump switches, a dump branch in φ2, output copy at 1/4
    * - integrator2
      - the same at J2 = 50 µA, a tracking in φ2, output copy at 1/2 to the quantizer
    * - qfront
@@ -63,10 +64,10 @@ Blocks
 Characteristics
 ---------------
 
-Figures are from the sign-off in the run of .ci/run on a clean clone of commit 64e0298, 20 December
-2026, on the schematics (transistors, estimated wire loads, no layout). The least and greatest figure
-are over typ, slow_hot, slow_cold and fast_cold unless a condition is given. The table of every row at
-every corner is in the README.
+Figures are from the sign-off in the run of .ci/run on a clean clone of commit d4858eb, 20 December
+2026, on the schematics (transistors, estimated wire loads). The least and greatest figure are over
+typ, slow_hot, slow_cold and fast_cold unless a condition is given. The table of every row at every
+corner is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -78,29 +79,24 @@ every corner is in the README.
      - Limit
    * - DC error at +0.5 FS, corrected and sinc2-averaged over 200 periods
      - typ
-     - +1.13 %FS
-     - +1.13 %FS
+     - +0.83 %FS
+     - +0.83 %FS
      - ±2 %FS
    * - DC error at +0.5 FS
      - all corners
-     - -5.35 %FS (slow_hot)
+     - +0.04 %FS (slow_hot)
      - +2.20 %FS (slow_cold)
      - ±2 %FS, not met
    * - First-integrator leak, int1_leak bench
      - all corners
-     - 0.33 %
-     - 0.85 %
+     - 0.32 %
+     - 0.95 %
      - 1 %
-   * - First-integrator leak fitted in the running loop
-     - all corners
-     - -1.57 % (slow_cold)
-     - +1.09 % (slow_hot)
-     - 1 %, not met
    * - Supply power
      - typ, +0.5 FS
-     - 2.44 mW
-     - 2.44 mW
-     - 2.5 mW
+     - 2.505 mW
+     - 2.505 mW
+     - 2.5 mW, not met
    * - Quantizer DNL, mean + 3 sigma of 30 mismatch samples
      - typ
      - 0.36 LSB
@@ -108,23 +104,23 @@ every corner is in the README.
      - 0.5 LSB
    * - Memory-cell error after a 20 µA step with the dac step
      - slow_cold
-     - 6.87 %
-     - 6.87 %
+     - 0.33 %
+     - 0.33 %
      - 0.1 %, not met
    * - Overload recovery after 1.2 FS
-     - typ, slow_hot, fast_cold
+     - typ, slow_cold, fast_cold
      - 0 periods
-     - 6 periods
-     - 20 periods, no figure at slow_cold
+     - 14 periods
+     - 20 periods, no figure at slow_hot
    * - Least phase margin of the track, common-mode and dump loops
      - all corners
-     - 51.5 deg
-     - 59.5 deg
-     - 60 deg, not met
+     - 65.3 deg
+     - 72.6 deg
+     - 60 deg
    * - Noise-limited SNR of integrator1 at -6 dBFS, noise at 125 C (estimate from .noise)
      - all corners
-     - 53.2 dB
-     - 54.1 dB
+     - 53.4 dB
+     - 54.6 dB
      - 57 dB, not met
    * - Boosted phase level in the whole modulator
      - all corners
@@ -133,29 +129,19 @@ every corner is in the README.
      - 1.65 V
    * - Input pin movement at the phi1 sampling instants
      - all corners
-     - 93 mV
-     - 388 mV
+     - 4.6 mV
+     - 23.1 mV (slow_hot)
      - 20 mV, not met
-   * - Comparator decision at 1 % of Delta
-     - slow_cold
-     - 1.02 ns
-     - 1.02 ns
-     - 1.5 ns
    * - DAC current against 25 µA
      - all corners
-     - -0.76 %
-     - +0.83 %
+     - -0.46 %
+     - +0.29 %
      - ±1 %
    * - DAC current, mean -/+ 3 sigma of 30 mismatch samples
      - typ
-     - -3.9 %
-     - +5.0 %
-     - ±1 %, not met
-   * - Integrator1 input offset, mean -/+ 3 sigma of 30 mismatch samples
-     - typ
-     - -1.82 %FS
-     - +1.70 %FS
-     - ±0.2 %FS, not met
+     - -0.77 %
+     - +0.90 %
+     - ±1 %
 
 DC budget
 ---------
@@ -259,30 +245,30 @@ end of the channel.
    * - MIM capacitors, under the NMOS ring
      - CDp, CAp, CBp, and CR on the axis
 
-Memory a, memory b and the output copy of a side share one 20-finger array of 6 µm by 2 µm unit
+Memory a, memory b and the output copy of a side share one 20-finger array of 4.5 µm by 1.5 µm unit
 fingers in one diffusion. Its fingers are paired on shared drains, in the order D AA BB AA BB OO BB AA
 BB AA D, so that the centroids of a, b and the copy coincide. The two dummy fingers D have their gate
 and both diffusions on vss. The drains of memory a and b are joined on the far side of the array,
 away from the gate straps, and so are the drains of the gate switches SA and SB.
 
-The four memory capacitors are 19 µm by 19 µm with the same pitch, the same risers and a capacitor
-on either side. The memory gate tracks lie next to the NMOS row, so that their straps are short:
+The four memory capacitors are 24 µm by 24 µm with the same pitch, the same risers and a capacitor
+on either side. The lead resistor of each stands in the gap beside its capacitor, on the outer side
+for both halves, and the capacitor nets (cap_a_p and the others) lie with the memory gate tracks. The memory gate tracks lie next to the NMOS row, so that their straps are short:
 gate_a_p and gate_a_n share one level and gate_b_p and gate_b_n another, with vss between the two
 levels, the bias lines above them, and the clock tracks at the far edge of the NMOS half. Each twin
 pair of the two sides (fold, high, dump, dump gate, copy, output and input) and each common-mode line
 is bounded by supply shield tracks, so that both sides see the same neighbours.
 
-The figures below are from commit 7c0774a, 20 December 2026. DRC and LVS are from `signoff run` of the
-integrator1 configuration. The int1_leak bench reads the memory currents by schematic device name,
-which the extracted netlist does not keep, so the extracted figures come from a copy of the bench,
-kept outside the repository, whose only change is that each memory current is the sum of its
-extracted fingers. integrator2 and the clock generator are schematics in both runs.
+The figures below are from `signoff run` of the integrator1 configuration at commit c12fd8f, 20
+December 2026 (DRC, LVS, extraction and int1_leak). The int1_leak bench finds the memory fingers by
+the nets they join, so it runs on the extracted integrator1. integrator2 and the clock generator are
+schematics in both columns; the schematic column is the sign-off run of commit a5510ac.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Extracted layout
+     - Extracted integrator1
      - Schematic
      - Limit
    * - DRC (kit deck), LVS (Magic and netgen)
@@ -290,31 +276,28 @@ extracted fingers. integrator2 and the clock generator are schematics in both ru
      -
      -
    * - Cell area (bounding box)
-     - 38331 µm²
-     -
-     -
-   * - Wiring capacitance
-     - 838 fF
+     - 36615 µm²
      -
      -
    * - int1_leak at typ
-     - 0.68 %
-     - 0.44 %
+     - 0.56 %
+     - 0.34 %
      - 1 %
    * - int1_leak at slow_hot
-     - 1.002 %
-     - 0.79 %
-     - 1 %, not met
+     - 1.27 %
+     - 0.95 %
+     - 1 %, not met extracted
    * - int1_leak at slow_cold
-     - 1.22 %
-     - 0.85 %
-     - 1 %, not met
+     - 0.97 %
+     - 0.92 %
+     - 1 %
    * - int1_leak at fast_cold
-     - 0.74 %
-     - 0.33 %
+     - 0.71 %
+     - 0.32 %
      - 1 %
 
 .. figure:: plots/integrator1_layout.png
 
-   integrator1 at commit 7c0774a: PMOS wells at the top, the routing channel, the NMOS row in its
-   ptap ring and the MIM capacitors (made by layout/plot.py from the GDS of `make layout`).
+   integrator1 at commit dde7dfb: PMOS wells at the top, the routing channel, the NMOS row in its
+   ptap ring and the MIM capacitors with their lead resistors (made by layout/plot.py from the GDS of
+   `make layout`).

@@ -123,9 +123,9 @@ the pending list.
      - high
      - Integrator1 leak at most 1 % in the loop at every corner, aiming at 0.5 %. int1_leak runs on the
        clock generator's phases, over the loop's state range and with the loop's solver settings.
-       Integrator1 was redesigned (a single sink with a cross copy): 0.33 to 0.85 % on int1_leak and
-       -1.57 to +1.09 % in the loop. The cross copy overcompensates at small states, so slow_cold's
-       loop leak is still above 1 %.
+       Integrator1 was redesigned (a single sink with a cross copy, lead resistors on the memory
+       capacitors): 0.32 to 0.95 % on int1_leak, and -0.7 to +1.2 % in the loop except at slow_cold,
+       where the cross copy overcompensates the loop's small states (-2.0 %, dc +2.20 %FS, open).
      - int1_leak at every corner, and loop_leak_pct, which modulator_dc fits from the held currents of
        both memory cells
    * - F2
@@ -136,7 +136,8 @@ the pending list.
      - high
      - Common-mode current within 2 % of J at every corner, with matched drain voltages in the sense and
        sink mirrors. Both integrators carry their 0 dBFS states (3.2 D and 3.45 D) with margin. Cell
-       currents now within -1 % to +2 % of J in the loop; integrator2 reaches 36 to 39 µA of the 43 µA
+       currents now within -4 % to +6.3 % of J in the loop (integrator1 +3.8 % at typ and +6.3 % at
+       fast_cold with the one-mirror bias cell, open); integrator2 reaches 36 to 39 µA of the 43 µA
        that 3.45 D needs (open).
      - cell-current figures of both integrators in int1_leak and in modulator_dc, at every corner
    * - F3
@@ -146,7 +147,8 @@ the pending list.
      - high
      - Fold node placed from the supply side, and room for the sink stack. Every device of both stacks
        at least 50 mV out of triode at the 0 dBFS peak and at the low-side state, at slow_hot and
-       slow_cold. Done for integrator1 (60 mV at slow_hot); integrator2 keeps 48 mV there (open).
+       slow_cold. Integrator1 keeps 45 mV at slow_hot with the shorter memory of the final sizing,
+       and both integrators go 9 to 13 mV into triode at ff, 1.08 V and 125 C (open).
      - int1_leak headroom figure over both stacks and both states, at every corner
    * - F4
      - The pump always runs at full strength and a shunt burns what the load does not take. Clocks draw
@@ -181,7 +183,8 @@ the pending list.
        The common-mode amplifier loop and the dump loop were never broken.
      - medium
      - Tian's breaks on the common-mode amplifier loops and the dump loops, besides the differential
-       track loops, cut inside the netlist that the sign-off supplies.
+       track loops, cut inside the netlist that the sign-off supplies. With the lead resistors every
+       loop that crosses unity keeps at least 65.3 degrees (met).
      - loop_stability at every corner
    * - F8
      - At slow_cold the state already spans -0.73 D to 2.79 D before the overload, outside the fixed
@@ -195,8 +198,8 @@ the pending list.
        looked. memory_settling used ideal pulses and left out the pin kick and the DAC step.
      - medium
      - memory_settling on the clock generator's phases, with the pin kick and the DAC step, printing its
-       figure at every corner (the row stays at slow_cold). The bench now reads 6.87 % at slow_cold
-       (open).
+       figure at every corner (the row stays at slow_cold). It read 6.87 % at slow_cold, and reads
+       0.33 % with the lead resistors and larger memory capacitors (1.5 % at slow_hot, open).
      - memory_settling
    * - F10
      - The quantizer inputs are not held. qp - qn follows the integrator2 state by up to 0.40 V at the
@@ -226,15 +229,16 @@ the pending list.
        node in phi1 only, so their mismatch is an input offset.
      - medium
      - 30 fixed-seed samples of D and of integrator1's input offset, each a row, and a DC budget table
-       in the datasheet. D reads -3.9 to +5.0 % and the offset -1.82 to +1.70 %FS at mean -/+ 3 sigma (open).
+       in the datasheet. D is now mirrored once from IREF and reads -0.77 to +0.90 % (met); the offset
+       reads -1.41 to +0.34 %FS at mean -/+ 3 sigma (open).
      - dac_mismatch and int1_offset rows, 30 samples each
    * - F14
      - pin_excursion judged the peak-to-peak over both phases, but the cell samples at the end of phi1.
        At the sampling instant the pins move 0.3 mV over the last 2.5 ns.
      - low
      - The row keeps its 20 mV limit and judges each pin at the phi1 sampling instants over the window.
-       The phi2 swing enters memory_settling as the pin kick. On this measure the redesigned input
-       switch lets the pins move 93 to 388 mV (open).
+       The phi2 swing enters memory_settling as the pin kick. The input and dump switches are now
+       24 µm by 0.13 µm PMOS: 4.6 to 14.8 mV, but 23.1 mV at slow_hot (open).
      - modulator_dc
    * - F15
      - boost_peak took the largest value of every time point, so it read 1.72 V of trapezoidal ringing,
@@ -250,6 +254,6 @@ the pending list.
      - high
      - Integrator1 sized against one budget of headroom, leak, settling and noise: fold and sink currents
        as small as the track loop allows, the fold source at the largest voltage that the stack leaves,
-       the longest tau that settling allows. Open: 53.2 to 54.1 dB after the redesign, without a
-       two-pole track loop.
+       the longest tau that settling allows. Open: 53.4 to 54.6 dB with the final sizing, limited by
+       the settling at slow_hot that a larger memory capacitor would cost.
      - int1_noise at every corner, noise at 125 C, a row of at least 57 dB

@@ -438,11 +438,17 @@ Time step stopped at slow_cold
    With KLU at reltol 1e-3 the first cut's transient stopped with the time step at its floor near node
    vdd at slow_cold, for both gear and trapezoidal integration. Feeding vdd through 0.5 Ohm and a
    200 pF bypass made it worse, so the supply source drives vdd directly. The modulator bench now runs
-   one solver setting and fails when it stops. With the redesigned integrators modulator_dc finishes
-   at every corner, but the overload run still stops at slow_cold (node iref, at 1.9 us). Open.
+   one solver setting and fails when it stops. With the redesigned integrators modulator_dc finished
+   at every corner, but the overload run stopped at slow_cold (node iref, at 1.9 us). With the lead
+   resistors the slow_cold modulator run stopped too, 2.2 ns after a clock edge, naming node clk at
+   1.74 us, and with 20 fF of pin wiring on clk and iref it ran to 5.78 us before stopping on iref.
+   The clock and reference pins of the whole-loop benches now carry the pad capacitance of a real
+   pin (0.3 pF and 1 pF), and the sign-off run of commit a5510ac finished modulator_dc at every
+   corner. The cause inside the circuit is not found.
 
 DC error at typ, -2.39 %FS against ±2 %FS
-   Open. The attempts so far, each on the whole modulator at typ:
+   Closed: +0.83 %FS at typ in the sign-off run of commit a5510ac. The attempts on the first cut,
+   each on the whole modulator at typ:
 
    1. Integrating common-mode feedback in both integrators: integrator2's cells clipped at zero and
       the quantizer inputs left their range, so the loop did not settle into its +0.5 FS limit cycles

@@ -31,27 +31,29 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 ## Results
 
 The table was written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the run of
-`.ci/run` on a clean clone of commit 64e0298 on 20 December 2026 (SIGNOFF OPEN, 54 minutes on 8
-cores), on the schematics of every block (transistors with estimated wire loads; no layout is drawn
-yet). The limits are in `signoff/ullsi.limits.toml` and `signoff/ullsi.toml`. A row that misses its
-limit is listed in `signoff/pending` with its reason, and CI prints that list.
+`.ci/run` on a clean clone of commit d4858eb on 20 December 2026 (SIGNOFF OPEN for both configurations, 62
+minutes on 8 cores), on the schematics of every block (transistors with estimated wire loads). The limits are in
+`signoff/ullsi.limits.toml` and `signoff/ullsi.toml`. A row that misses its limit is listed in
+`signoff/pending` with its reason, and CI prints that list.
 
 | Row | Unit | typ | slow_hot | slow_cold | fast_cold | Mismatch | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_typ | %FS | 1.125 |  |  |  |  | schematic |
-| dc | %FS | 1.125 | -5.35 | 2.2 | -0.0125 |  | schematic |
-| int1_leak | % | 0.4429 | 0.7946 | 0.8515 | 0.3285 |  | schematic |
-| int1_leak_stretch | % | 0.4429 | 0.7946 | 0.8515 | 0.3285 |  | schematic |
-| memory_settling | % |  |  | 6.872 |  |  | schematic |
+| dc_typ | %FS | 0.825 |  |  |  |  | schematic |
+| dc | %FS | 0.825 | 0.0375 | 2.2 | 0.1625 |  | schematic |
+| int1_leak | % | 0.3419 | 0.9485 | 0.9246 | 0.3162 |  | schematic |
+| int1_leak_stretch | % | 0.3419 | 0.9485 | 0.9246 | 0.3162 |  | schematic |
+| memory_settling | % |  |  | 0.3297 |  |  | schematic |
 | quantizer_dnl | LSB |  |  |  |  | typ, 3sigma of 30 samples: -0.05114 to 0.3562 | schematic |
-| power_typ | mW | 2.441 |  |  |  |  | schematic |
-| loop_stability | deg | 56.29 to 88.06 | 59.54 to 89.83 | 51.49 to 88.82 | 53.9 to 85.95 |  | schematic |
-| int1_noise | dB |  |  |  |  | typ temp=125: 53.61; slow_hot temp=125: 54.05; slow_cold temp=125: 54.05; fast_cold temp=125: 53.21 | schematic |
-| memory_settling_every_corner | % | 0.3706 | 1.839 | 6.872 | 0.5309 |  | schematic |
-| boost_peak | V | 1.577 | 1.564 | 1.649 | 1.502 |  | schematic |
-| pin_excursion | mV | 154.4 | 388.1 | 201.6 | 93.21 |  | schematic |
+| power_typ | mW | 2.505 |  |  |  |  | schematic |
+| loop_stability | deg | 69.19 to 93.79 | 72.64 to 93.35 | 65.31 to 97.36 | 65.51 to 92.38 |  | schematic |
+| int1_noise | dB |  |  |  |  | typ temp=125: 54; slow_hot temp=125: 54.56; slow_cold temp=125: 54.56; fast_cold temp=125: 53.44 | schematic |
+| memory_settling_every_corner | % | 0.2868 | 1.515 | 0.3297 | 0.3042 |  | schematic |
+| boost_peak | V | 1.579 | 1.564 | 1.649 | 1.502 |  | schematic |
+| pin_excursion | mV | 9.428 | 23.05 | 14.75 | 4.615 |  | schematic |
 | boost_rail | V | 1.545 | 1.506 | 1.601 | 1.484 |  | schematic |
 | boost_rail_high_supply | V |  |  |  |  | slow_cold vdd=1.32: 1.69 | schematic |
+| int1_leak_low_supply_hot | % |  |  |  |  | fast_cold temp=125 vdd=1.08: 1.066 | schematic |
+| advance_low_supply_hot | ns |  |  |  |  | fast_cold temp=125 vdd=1.08: 0.2831 | schematic |
 | nonoverlap | ns | 0.739 | 1.207 | 1.267 | 0.461 |  | schematic |
 | advance | ns | 0.3176 | 0.3859 | 0.4089 | 0.2602 |  | schematic |
 | quantizer_code | codes | 0 | 0 | 0 | 0 |  | schematic |
@@ -62,16 +64,22 @@ limit is listed in `signoff/pending` with its reason, and CI prints that list.
 | comparator_drift | %/ns | 0.01954 | 0.1914 | 0.05593 | 0.0187 |  | schematic |
 | comparator_decision | ns |  |  | 1.017 |  |  | schematic |
 | comparator_kickback | % | 0.4809 | 0.4635 | 0.479 | 0.6397 |  | schematic |
-| dac_accuracy | % | 0.3301 | 0.828 | -0.7573 | 0.4614 |  | schematic |
-| dac_mismatch | % |  |  |  |  | typ, 3sigma of 30 samples: -3.918 to 4.989 | schematic |
-| int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: -1.815 to 1.699 | schematic |
-| dac_switching | ns | 0.3828 | 0.417 | 0.4218 | 0.3717 |  | schematic |
+| dac_accuracy | % | 0.1049 | -0.4593 | -0.3059 | 0.2854 |  | schematic |
+| dac_mismatch | % |  |  |  |  | typ, 3sigma of 30 samples: -0.7683 to 0.9042 | schematic |
+| int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: 0.5564 to 5.127 | schematic |
+| dac_switching | ns | 0.4693 | 0.5242 | 0.5243 | 0.4624 |  | schematic |
 
-A blank cell is a corner that the row does not name. overload_recovery is missing from the table,
-because one of its runs gave no figure: 6 periods at typ and fast_cold, 0 at slow_hot, and at
-slow_cold the whole-loop transient stops on a time step. int1_noise runs at 125 C at every corner.
-The integrator1 configuration checks the integrator1 layout (DRC, LVS, extraction) and runs int1_leak
-again on integrator1. The longest bench is modulator_dc at slow_cold, 2297 s of CPU on one thread.
+A blank cell is a corner that the row does not name. overload_recovery is missing from the table, because one of its
+runs gave no figure: 8 periods at typ, 14 at slow_cold and 0 at fast_cold, and at slow_hot the limit
+cycle before the overload already lies outside the fixed bound, so the post refuses the count. int1_noise runs at 125 C at
+every corner. The two rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners
+(doc/crossed_corners.rst).
+
+integrator1 is drawn (layout/integrator1.py), DRC and LVS clean, and its configuration,
+signoff/integrator1.toml, runs int1_leak on the extracted integrator1 with integrator2 and the clock
+generator on their schematics: 0.56 % at typ, 1.27 % at slow_hot, 0.97 % at slow_cold and 0.71 % at
+fast_cold (`signoff run` at commit c12fd8f). The models configuration above still simulates
+integrator1's schematic. The longest bench is modulator_dc at slow_cold, 2386 s of CPU on one thread.
 
 ![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
@@ -100,4 +108,4 @@ pending list, `signoff/pending`, which CI prints.
 | ullsi/ | error-correction model and measurement code (Python): raw files, sinc2, SNDR, the leak fit, Tian's loop gain |
 | tests/ | unit tests of the measurement code, and `faults/`, the planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures and the crossed-corner results |
