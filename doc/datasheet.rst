@@ -39,7 +39,7 @@ Blocks
      - Contents
    * - integrator1
      - fully differential SI integrator, J1 = 100 µA; two memory cells a and b per side (36 µm by
-       1.5 µm, 0.86 pF MIM behind a 0.5 µm by 1.5 µm rppd lead resistor) share one fold node, which a
+       1.5 µm, 0.86 pF MIM behind a 0.5 µm by 1.5 µm rppd series resistor) share one fold node, which a
        fold source of 2.32 J and a fold cascode placed from the supply hold; a single sink at 0.2 J
        with a small cross copy of the other side that cancels its output conductance, common-mode
        feedback of gain one from one-eighth copies of the tracking cells, 24 µm by 0.13 µm PMOS pin and
@@ -252,7 +252,7 @@ and both diffusions on vss. The drains of memory a and b are joined on the far s
 away from the gate straps, and so are the drains of the gate switches SA and SB.
 
 The four memory capacitors are 24 µm by 24 µm with the same pitch, the same risers and a capacitor
-on either side. The lead resistor of each stands in the gap beside its capacitor, on the outer side
+on either side. The series resistor of each stands in the gap beside its capacitor, on the outer side
 for both halves, and the capacitor nets (cap_a_p and the others) lie with the memory gate tracks. The memory gate tracks lie next to the NMOS row, so that their straps are short:
 gate_a_p and gate_a_n share one level and gate_b_p and gate_b_n another, with vss between the two
 levels, the bias lines above them, and the clock tracks at the far edge of the NMOS half. Each twin
@@ -299,5 +299,5 @@ schematics in both columns; the schematic column is the sign-off run of commit a
 .. figure:: plots/integrator1_layout.png
 
    integrator1 at commit dde7dfb: PMOS wells at the top, the routing channel, the NMOS row in its
-   ptap ring and the MIM capacitors with their lead resistors (made by layout/plot.py from the GDS of
+   ptap ring and the MIM capacitors with their series resistors (made by layout/plot.py from the GDS of
    `make layout`).

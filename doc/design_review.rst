@@ -123,7 +123,7 @@ the pending list.
      - high
      - Integrator1 leak at most 1 % in the loop at every corner, aiming at 0.5 %. int1_leak runs on the
        clock generator's phases, over the loop's state range and with the loop's solver settings.
-       Integrator1 was redesigned (a single sink with a cross copy, lead resistors on the memory
+       Integrator1 was redesigned (a single sink with a cross copy, series resistors on the memory
        capacitors): 0.32 to 0.95 % on int1_leak, and -0.7 to +1.2 % in the loop except at slow_cold,
        where the cross copy overcompensates the loop's small states (-2.0 %, dc +2.20 %FS, open).
      - int1_leak at every corner, and loop_leak_pct, which modulator_dc fits from the held currents of
@@ -183,7 +183,7 @@ the pending list.
        The common-mode amplifier loop and the dump loop were never broken.
      - medium
      - Tian's breaks on the common-mode amplifier loops and the dump loops, besides the differential
-       track loops, cut inside the netlist that the sign-off supplies. With the lead resistors every
+       track loops, cut inside the netlist that the sign-off supplies. With the series resistors every
        loop that crosses unity keeps at least 65.3 degrees (met).
      - loop_stability at every corner
    * - F8
@@ -199,7 +199,7 @@ the pending list.
      - medium
      - memory_settling on the clock generator's phases, with the pin kick and the DAC step, printing its
        figure at every corner (the row stays at slow_cold). It read 6.87 % at slow_cold, and reads
-       0.33 % with the lead resistors and larger memory capacitors (1.5 % at slow_hot, open).
+       0.33 % with the series resistors and larger memory capacitors (1.5 % at slow_hot, open).
      - memory_settling
    * - F10
      - The quantizer inputs are not held. qp - qn follows the integrator2 state by up to 0.40 V at the

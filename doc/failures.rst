@@ -95,7 +95,7 @@ Noise of integrator1 short of 57 dB
    Open. Attempts, each int1_noise at 125 C at typ: the first cut (fold source 3 J at 0.24 V of
    overdrive) 51.4 dB; the redesign with the fold source at 2.32 J and about 0.3 V 53.6 dB; its
    variants with the fold source at 2 um per 10 uA (54.0 dB), a 22 um memory capacitor (54.3 dB)
-   and a 36 um memory (53.7 dB); a 26 um capacitor with a lead resistor 55.2 dB; the final sizing
+   and a 36 um memory (53.7 dB); a 26 um capacitor with a series resistor 55.2 dB; the final sizing
    (36 um by 1.5 um memory, 24 um capacitor) 53.5 to 54.6 dB over the corners. The fold source and
    the memory transistors give about 37 % and 32 % of the noise. A larger capacitor buys noise but
    costs settling at slow_hot (see the track-loop section), and the fold source gets no more than
@@ -104,7 +104,7 @@ Noise of integrator1 short of 57 dB
 Memory settling 6.9 % at slow_cold against 0.1 %
    Open. On the clock generator's phases, with the dac turning over in the same period as a 20 uA
    input step and the pins dumped in phi2, the first redesign read 6.87 % at slow_cold, with the held
-   current overshooting the settled one. The damping of the track loop set most of it: the lead
+   current overshooting the settled one. The damping of the track loop set most of it: the series
    resistors and larger capacitors took it to 0.23 to 0.8 % (see the track-loop section), and the
    final sizing with the one-mirror bias cell and dac reads 0.33 % at slow_cold and 0.29 % at typ.
    The sizings that reach 0.1 % settle too slowly at slow_hot.
@@ -112,7 +112,7 @@ Memory settling 6.9 % at slow_cold against 0.1 %
 Track-loop margin 51 to 58 degrees in integrator1
    Closed. The stability bench cuts each loop inside the supplied netlist and closes it again through
    Tian's two injections. The differential track loops of integrator1 crossed at 112 to 140 MHz with
-   56 to 58 degrees at typ and 51.5 degrees at slow_cold. With the lead resistors and the final
+   56 to 58 degrees at typ and 51.5 degrees at slow_cold. With the series resistors and the final
    sizing the least margin is 65.7 degrees (slow_cold) and 69.5 to 72.9 degrees elsewhere.
 
 Input pins move 154 mV at the sampling instants
@@ -121,7 +121,7 @@ Input pins move 154 mV at the sampling instants
    moved 154 mV at typ and 388 mV at slow_hot, and the 1 MOhm source took part of the input (dc
    -5.35 %FS at slow_hot). The switch is now 24 um by 0.13 um in four fingers, and the dump switch
    matches it: 10.9 mV at typ and 27.5 mV at slow_hot, with dc at slow_hot +0.94 %FS (modulator_dc on
-   an uncommitted state with the 19 um capacitors and no lead resistors). A wider switch puts more
+   an uncommitted state with the 19 um capacitors and no series resistors). A wider switch puts more
    capacitance on the fold node, which the track loop pays for in margin.
 
 Integrator2 headroom 48 mV at slow_hot
@@ -182,7 +182,7 @@ Track loop: damping at slow_cold against speed at slow_hot
 The input switch was widened to 24 um by 0.13 um (four fingers) to hold the pins, and the dump
 switch with it. The pin and its 200 fF source then sit on the fold node while cell a tracks, which
 lowers the fold-node pole: the least track-loop margin fell from 51.5 to 45.4 degrees at slow_cold.
-Each memory capacitor now has a rppd resistor (0.5 um wide) in series, a lead zero in the track
+Each memory capacitor now has a rppd resistor (0.5 um wide) in series, a zero in the track
 loop, and the capacitors are larger. The resistor adds no sampled noise of its own, because it
 only moves charge between the gate and the capacitor plate of the isolated hold node, so int1_noise
 now reads the charge-weighted mean of the two. The table lists the sizings that were run
@@ -193,7 +193,7 @@ a wide margin, and every faster one misses the margin. The fold-node pole (the f
 with a faster fold node, not another sizing.
 
 ===========================================================  ==========  ===========  ==========
-Sizing (memory W/L, capacitor side, lead resistor length)    Leak (%)    Margin       Settling
+Sizing (memory W/L, capacitor side, series resistor length)    Leak (%)    Margin       Settling
                                                              slow_hot    (degrees)    (%)
 ===========================================================  ==========  ===========  ==========
 48/2 um, 19 um, none, 4 um by 0.5 um input switch            0.79        51.5         6.87
@@ -439,7 +439,7 @@ Time step stopped at slow_cold
    vdd at slow_cold, for both gear and trapezoidal integration. Feeding vdd through 0.5 Ohm and a
    200 pF bypass made it worse, so the supply source drives vdd directly. The modulator bench now runs
    one solver setting and fails when it stops. With the redesigned integrators modulator_dc finished
-   at every corner, but the overload run stopped at slow_cold (node iref, at 1.9 us). With the lead
+   at every corner, but the overload run stopped at slow_cold (node iref, at 1.9 us). With the series
    resistors the slow_cold modulator run stopped too, 2.2 ns after a clock edge, naming node clk at
    1.74 us, and with 20 fF of pin wiring on clk and iref it ran to 5.78 us before stopping on iref.
    The clock and reference pins of the whole-loop benches now carry the pad capacitance of a real

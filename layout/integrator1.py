@@ -323,7 +323,7 @@ def riser(x, y, net):
     columns.append((x, y, track_y["lower", net]))
 
 
-# lead resistor in the gap beside its capacitor, each end carried up to its track on Metal4
+# series resistor in the gap beside its capacitor, each end carried up to its track on Metal4
 def lead_resistor(name, x):
     device = devices[name]
     length = microns(device["l"])

@@ -153,8 +153,8 @@ def build(cell, p):
         sh.stack(x0 + 1200, y0, [(m, (f"MMB{side}", "n", f"fold_{side}", f"gate_b_{side}", "vss", "vss", p["wm"] * k, p["lm"], max(2, 8 * k),
                                       "memory b"))])
         sh.res(f"RZA{side}", f"gate_a_{side}", f"cap_a_{side}", 0.5, p["lz"], x0 + 600, y0 + 200,
-               "lead zero in the track loop, 60 degrees at slow_cold")
-        sh.res(f"RZB{side}", f"gate_b_{side}", f"cap_b_{side}", 0.5, p["lz"], x0 + 1000, y0 + 200, "lead zero")
+               "zero in the track loop, 60 degrees at slow_cold")
+        sh.res(f"RZB{side}", f"gate_b_{side}", f"cap_b_{side}", 0.5, p["lz"], x0 + 1000, y0 + 200, "track-loop zero")
         c(f"CA{side}", f"cap_a_{side}", "vss", p["cm"], x0 + 800, y0 + 200, "memory capacitor, sets tau and the sampled noise")
         c(f"CB{side}", f"cap_b_{side}", "vss", p["cm"], x0 + 1200, y0 + 200, "memory capacitor")
         sh.stack(x0 + 800, y0 + 400, [(m, (f"SA{side}", "n", f"high_{side}", track, f"gate_a_{side}", "vss", p["wsw"], 0.13, 1,
