@@ -11,56 +11,11 @@ C {iopin.sym} 720 250 0 0 {name=p3 lab=inn}
 C {iopin.sym} 80 420 0 1 {name=p4 lab=tail}
 C {iopin.sym} 1200 460 0 1 {name=p5 lab=clkb}
 C {iopin.sym} 3700 220 0 0 {name=p6 lab=out}
-C {sg13g2_pr/rppd.sym} 180 130 0 0 {name=R2 w=0.5u l=192.17u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {load} 280 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 620 130 0 0 {name=R1 w=0.5u l=192.17u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {load, gain about 6} 720 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 250 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {input pair, area for
-offset} 250 220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 250 0 1 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {input pair} 550 220 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 420 0 0 {name=M3 l=12u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06}
-T {4 uA tail} 470 390 0 0 0.15 0.15 {}
 C {lab_wire.sym} 180 190 0 0 {name=l1 sig_type=std_logic lab=pren}
 C {lab_wire.sym} 620 190 0 0 {name=l2 sig_type=std_logic lab=prep}
 C {lab_wire.sym} 400 320 0 0 {name=l3 sig_type=std_logic lab=source}
 C {lab_pin.sym} 180 250 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 250 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 100 0 1 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {cross-coupled pair} 1230 70 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 220 0 1 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {cross-coupled pair} 1230 190 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 340 0 1 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {latch input} 1230 310 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 100 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {cross-coupled pair} 1610 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 220 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {cross-coupled pair} 1610 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 340 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {latch input} 1610 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-T {latch tail} 1490 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 220 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 340 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 220 0 1 {name=l8 sig_type=std_logic lab=vss}
@@ -72,97 +27,142 @@ C {lab_wire.sym} 1540 280 0 0 {name=l13 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 1340 340 0 1 {name=l14 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1500 340 0 0 {name=l15 sig_type=std_logic lab=pren}
 C {lab_wire.sym} 1420 400 0 0 {name=l16 sig_type=std_logic lab=foot}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {precharge} 1010 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 100 0 0 {name=l17 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 100 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {precharge} 790 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 100 0 0 {name=l18 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 1 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {precharge} 1770 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 100 0 1 {name=l19 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {precharge} 1990 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2040 100 0 1 {name=l20 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {buffer} 2390 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-T {buffer} 2390 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 220 0 0 {name=l21 sig_type=std_logic lab=setb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {buffer} 2990 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-T {buffer} 2990 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2820 220 0 0 {name=l22 sig_type=std_logic lab=resetb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {nor} 2590 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {nor} 2590 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 340 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {nor} 2590 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 340 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {nor} 2750 310 0 0 0.15 0.15 {}
 C {lab_wire.sym} 2520 150 0 0 {name=l23 sig_type=std_logic lab=stackqb}
 C {lab_pin.sym} 2520 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 2680 270 0 0 {name=l25 sig_type=std_logic lab=qb}
 C {lab_wire.sym} 2380 220 0 0 {name=l26 sig_type=std_logic lab=set}
 C {lab_pin.sym} 2480 200 0 0 {name=l27 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2640 340 0 0 {name=l28 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 100 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {nor} 3190 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 200 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {nor} 3190 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 340 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {nor} 3190 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3260 340 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {nor} 3350 310 0 0 0.15 0.15 {}
 C {lab_wire.sym} 3120 150 0 0 {name=l29 sig_type=std_logic lab=stackq}
 C {lab_pin.sym} 3120 200 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 3280 270 0 0 {name=l31 sig_type=std_logic lab=q}
 C {lab_wire.sym} 2980 220 0 0 {name=l32 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 3080 200 0 0 {name=l33 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3240 340 0 0 {name=l34 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3420 220 0 0 {name=l35 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 250 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 250 0 1 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 420 0 0 {name=M3 l=12u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06}
+C {sg13g2_pr/rppd.sym} 620 130 0 0 {name=R1 w=0.5u l=192.17u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 180 130 0 0 {name=R2 w=0.5u l=192.17u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 340 0 1 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 340 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 220 0 1 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 220 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 100 0 1 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 100 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 1 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 100 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 100 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 200 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 340 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 340 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 340 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 340 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 100 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-T {drives therm and the dac input} 3590 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 340 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {load} 280 100 0 0 0.15 0.15 {}
+T {load, gain about 6} 720 100 0 0 0.15 0.15 {}
+T {input pair, area for
+offset} 250 220 0 0 0.15 0.15 {}
+T {input pair} 550 220 0 1 0.15 0.15 {}
+T {4 uA tail} 470 390 0 0 0.15 0.15 {}
+T {cross-coupled pair} 1230 70 0 1 0.15 0.15 {}
+T {cross-coupled pair} 1230 190 0 1 0.15 0.15 {}
+T {latch input} 1230 310 0 1 0.15 0.15 {}
+T {cross-coupled pair} 1610 70 0 0 0.15 0.15 {}
+T {cross-coupled pair} 1610 190 0 0 0.15 0.15 {}
+T {latch input} 1610 310 0 0 0.15 0.15 {}
+T {latch tail} 1490 430 0 0 0.15 0.15 {}
+T {precharge} 1010 40 0 0 0.15 0.15 {}
+T {precharge} 790 40 0 0 0.15 0.15 {}
+T {precharge} 1770 40 0 0 0.15 0.15 {}
+T {precharge} 1990 40 0 0 0.15 0.15 {}
+T {buffer} 2390 70 0 0 0.15 0.15 {}
+T {buffer} 2390 310 0 0 0.15 0.15 {}
+T {buffer} 2990 70 0 0 0.15 0.15 {}
+T {buffer} 2990 310 0 0 0.15 0.15 {}
+T {nor} 2590 70 0 0 0.15 0.15 {}
+T {nor} 2590 170 0 0 0.15 0.15 {}
+T {nor} 2590 310 0 0 0.15 0.15 {}
+T {nor} 2750 310 0 0 0.15 0.15 {}
+T {nor} 3190 70 0 0 0.15 0.15 {}
+T {nor} 3190 170 0 0 0.15 0.15 {}
+T {nor} 3190 310 0 0 0.15 0.15 {}
+T {nor} 3350 310 0 0 0.15 0.15 {}
+T {drives therm and the dac input} 3590 70 0 0 0.15 0.15 {}
 T {output} 3590 310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3420 220 0 0 {name=l35 sig_type=std_logic lab=qb}
 T {preamp} 80 -200 0 0 0.3 0.3 {}
 T {track and latch, evaluates
 while clkb is high} 1000 -200 0 0 0.3 0.3 {}

@@ -12,48 +12,11 @@ C {iopin.sym} 1280 140 0 1 {name=p4 lab=o1p}
 C {iopin.sym} 1600 140 0 0 {name=p5 lab=o1n}
 C {iopin.sym} 2880 140 0 1 {name=p6 lab=o2p}
 C {iopin.sym} 3200 140 0 0 {name=p7 lab=o2n}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -760 260 0 0 {name=Xin VDD=vdd VSS=vss prefix=sg13g2_ }
-T {complement} -800 210 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -560 260 0 0 {name=Xtrue VDD=vdd VSS=vss prefix=sg13g2_ }
-T {true phase, one gate later} -600 290 0 0 0.15 0.15 {}
 C {lab_wire.sym} -610 260 0 0 {name=l1 sig_type=std_logic lab=d_n}
 C {lab_pin.sym} -480 260 0 1 {name=l2 sig_type=std_logic lab=d_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mbias_pd l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5e-12 ad=8.5e-12 ps=5.17e-05 pd=5.17e-05}
-T {small gate, so casc comes up
-with ibn} 90 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 20 220 0 0 {name=Rbias w=1u l=38.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {10 kOhm lowers the diode drain
-toward that of Mbias_p} 120 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mbias_n l=2.12u w=4.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.442e-12 ad=1.442e-12 ps=9.16e-06 pd=9.16e-06}
-T {one d unit, 10 uA for the
-cascode bias} 90 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 20 620 0 0 {name=Rbias_n w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 20 160 0 0 {name=l3 sig_type=std_logic lab=bias_pd}
 C {lab_wire.sym} 20 560 0 0 {name=l4 sig_type=std_logic lab=mbias_n_s}
 C {lab_pin.sym} 20 500 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mbias_p l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5e-12 ad=8.5e-12 ps=5.17e-05 pd=5.17e-05}
-T {W/L 20 works with 0.2 V over
-casc at slow_cold} 490 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=Rcasc w=1u l=35u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {9 kOhm as in the bias cell} 520 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=Mrep_c l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08e-12 ad=4.08e-12 ps=2.502e-05 pd=2.502e-05}
-T {replica of the reference
-cascode} 490 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=Mrep l=2.12u w=4.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.442e-12 ad=1.442e-12 ps=9.16e-06 pd=9.16e-06}
-T {replica of the d reference, so
-casc sits where the reference
-cascode gate does} 490 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 620 0 0 {name=Rrep w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 20 340 0 0 {name=l6 sig_type=std_logic lab=bias_p}
 C {lab_wire.sym} 420 440 0 0 {name=l7 sig_type=std_logic lab=rep_mid}
 C {lab_wire.sym} 420 560 0 0 {name=l8 sig_type=std_logic lab=mrep_s}
@@ -61,128 +24,165 @@ C {lab_wire.sym} 420 160 0 0 {name=l9 sig_type=std_logic lab=casc}
 C {lab_wire.sym} 420 300 0 0 {name=l10 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 420 380 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 500 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mtail1_0 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
-T {50 uA tail, five d
-units, 0.1 % narrow to
-centre d at typ} 990 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 920 620 0 0 {name=Rtail1_0 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {d unit resistor} 1020 590 0 0 0.15 0.15 {}
 C {lab_wire.sym} 920 560 0 0 {name=l13 sig_type=std_logic lab=mtail1_0_s}
 C {lab_pin.sym} 920 500 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 500 0 0 {name=l15 sig_type=std_logic lab=ibn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 500 0 0 {name=Mtail1_1 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
-C {sg13g2_pr/rppd.sym} 1180 620 0 0 {name=Rtail1_1 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 1180 560 0 0 {name=l16 sig_type=std_logic lab=mtail1_1_s}
 C {lab_pin.sym} 1180 500 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 500 0 0 {name=l18 sig_type=std_logic lab=ibn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 500 0 0 {name=Mtail1_2 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
-C {sg13g2_pr/rppd.sym} 1440 620 0 0 {name=Rtail1_2 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 1440 560 0 0 {name=l19 sig_type=std_logic lab=mtail1_2_s}
 C {lab_pin.sym} 1440 500 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 500 0 0 {name=l21 sig_type=std_logic lab=ibn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 500 0 0 {name=Mtail1_3 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
-C {sg13g2_pr/rppd.sym} 1700 620 0 0 {name=Rtail1_3 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 1700 560 0 0 {name=l22 sig_type=std_logic lab=mtail1_3_s}
 C {lab_pin.sym} 1700 500 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 500 0 0 {name=l24 sig_type=std_logic lab=ibn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 500 0 0 {name=Mtail1_4 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
-C {sg13g2_pr/rppd.sym} 1960 620 0 0 {name=Rtail1_4 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 1960 560 0 0 {name=l25 sig_type=std_logic lab=mtail1_4_s}
 C {lab_pin.sym} 1960 500 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 500 0 0 {name=l27 sig_type=std_logic lab=ibn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 360 0 0 {name=Mcasc1 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.496e-11 ad=1.496e-11 ps=9.174e-05 pd=9.174e-05}
-T {holds the tail drain at the
-reference drain voltage} 1510 330 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1440 440 0 0 {name=l28 sig_type=std_logic lab=tail1_mid}
 C {lab_pin.sym} 1440 360 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 360 0 0 {name=l30 sig_type=std_logic lab=casc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 220 0 0 {name=Msteer1p l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-12 ad=3.4e-12 ps=2.17e-05 pd=2.17e-05}
-T {wide, so the tail
-cascode keeps 0.1 V at
-slow_hot} 1280 260 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 1 {name=Msteer1n l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-12 ad=3.4e-12 ps=2.17e-05 pd=2.17e-05}
-T {matched switch} 1600 260 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1440 290 0 0 {name=l31 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 1340 220 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 220 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 220 0 0 {name=l34 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 1580 220 0 1 {name=l35 sig_type=std_logic lab=d_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 500 0 0 {name=Mtail2_0 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
-T {25 uA tail, five half
-units on the replica} 2590 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2520 620 0 0 {name=Rtail2_0 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {60 kOhm, half width} 2620 590 0 0 0.15 0.15 {}
 C {lab_wire.sym} 2520 560 0 0 {name=l36 sig_type=std_logic lab=mtail2_0_s}
 C {lab_pin.sym} 2520 500 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 500 0 0 {name=l38 sig_type=std_logic lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 500 0 0 {name=Mtail2_1 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
-C {sg13g2_pr/rppd.sym} 2780 620 0 0 {name=Rtail2_1 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 2780 560 0 0 {name=l39 sig_type=std_logic lab=mtail2_1_s}
 C {lab_pin.sym} 2780 500 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 500 0 0 {name=l41 sig_type=std_logic lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 500 0 0 {name=Mtail2_2 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
-C {sg13g2_pr/rppd.sym} 3040 620 0 0 {name=Rtail2_2 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 3040 560 0 0 {name=l42 sig_type=std_logic lab=mtail2_2_s}
 C {lab_pin.sym} 3040 500 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 500 0 0 {name=l44 sig_type=std_logic lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 500 0 0 {name=Mtail2_3 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
-C {sg13g2_pr/rppd.sym} 3300 620 0 0 {name=Rtail2_3 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 3300 560 0 0 {name=l45 sig_type=std_logic lab=mtail2_3_s}
 C {lab_pin.sym} 3300 500 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3260 500 0 0 {name=l47 sig_type=std_logic lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 500 0 0 {name=Mtail2_4 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
-C {sg13g2_pr/rppd.sym} 3560 620 0 0 {name=Rtail2_4 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_wire.sym} 3560 560 0 0 {name=l48 sig_type=std_logic lab=mtail2_4_s}
 C {lab_pin.sym} 3560 500 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 500 0 0 {name=l50 sig_type=std_logic lab=rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 360 0 0 {name=Mcasc2 l=0.5u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16e-12 ad=8.16e-12 ps=5.004e-05 pd=5.004e-05}
-T {same density for the 25 uA
-tail} 3110 330 0 0 0.15 0.15 {}
 C {lab_wire.sym} 3040 440 0 0 {name=l51 sig_type=std_logic lab=tail2_mid}
 C {lab_pin.sym} 3040 360 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 360 0 0 {name=l53 sig_type=std_logic lab=casc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 220 0 0 {name=Msteer2p l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04e-12 ad=2.04e-12 ps=1.302e-05 pd=1.302e-05}
-T {half width for the 25 uA
-tail} 2880 260 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3160 220 0 1 {name=Msteer2n l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04e-12 ad=2.04e-12 ps=1.302e-05 pd=1.302e-05}
-T {matched switch} 3200 260 0 0 0.15 0.15 {}
 C {lab_wire.sym} 3040 290 0 0 {name=l54 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 2940 220 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3140 220 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 220 0 0 {name=l57 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 3180 220 0 1 {name=l58 sig_type=std_logic lab=d_n}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -760 260 0 0 {name=Xin VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -560 260 0 0 {name=Xtrue VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mtail1_0 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
+C {sg13g2_pr/rppd.sym} 920 620 0 0 {name=Rtail1_0 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 500 0 0 {name=Mtail1_1 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
+C {sg13g2_pr/rppd.sym} 1180 620 0 0 {name=Rtail1_1 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 500 0 0 {name=Mtail1_2 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
+C {sg13g2_pr/rppd.sym} 1440 620 0 0 {name=Rtail1_2 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 500 0 0 {name=Mtail1_3 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
+C {sg13g2_pr/rppd.sym} 1700 620 0 0 {name=Rtail1_3 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 500 0 0 {name=Mtail1_4 l=2.12u w=4.236u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.44e-12 ad=1.44e-12 ps=9.152e-06 pd=9.152e-06}
+C {sg13g2_pr/rppd.sym} 1960 620 0 0 {name=Rtail1_4 w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 360 0 0 {name=Mcasc1 l=0.5u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.496e-11 ad=1.496e-11 ps=9.174e-05 pd=9.174e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mbias_n l=2.12u w=4.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.442e-12 ad=1.442e-12 ps=9.16e-06 pd=9.16e-06}
+C {sg13g2_pr/rppd.sym} 20 620 0 0 {name=Rbias_n w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mbias_pd l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.5e-12 ad=8.5e-12 ps=5.17e-05 pd=5.17e-05}
+C {sg13g2_pr/rppd.sym} 20 220 0 0 {name=Rbias w=1u l=38.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mbias_p l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.5e-12 ad=8.5e-12 ps=5.17e-05 pd=5.17e-05}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=Rcasc w=1u l=35u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=Mrep_c l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08e-12 ad=4.08e-12 ps=2.502e-05 pd=2.502e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=Mrep l=2.12u w=4.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.442e-12 ad=1.442e-12 ps=9.16e-06 pd=9.16e-06}
+C {sg13g2_pr/rppd.sym} 420 620 0 0 {name=Rrep w=2u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 500 0 0 {name=Mtail2_0 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
+C {sg13g2_pr/rppd.sym} 2520 620 0 0 {name=Rtail2_0 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 500 0 0 {name=Mtail2_1 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
+C {sg13g2_pr/rppd.sym} 2780 620 0 0 {name=Rtail2_1 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 500 0 0 {name=Mtail2_2 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
+C {sg13g2_pr/rppd.sym} 3040 620 0 0 {name=Rtail2_2 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 500 0 0 {name=Mtail2_3 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
+C {sg13g2_pr/rppd.sym} 3300 620 0 0 {name=Rtail2_3 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 500 0 0 {name=Mtail2_4 l=2.12u w=2.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.208e-13 ad=7.208e-13 ps=4.92e-06 pd=4.92e-06}
+C {sg13g2_pr/rppd.sym} 3560 620 0 0 {name=Rtail2_4 w=1u l=230u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 360 0 0 {name=Mcasc2 l=0.5u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.16e-12 ad=8.16e-12 ps=5.004e-05 pd=5.004e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 220 0 0 {name=Msteer1p l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-12 ad=3.4e-12 ps=2.17e-05 pd=2.17e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 1 {name=Msteer1n l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-12 ad=3.4e-12 ps=2.17e-05 pd=2.17e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 220 0 0 {name=Msteer2p l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04e-12 ad=2.04e-12 ps=1.302e-05 pd=1.302e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 220 0 1 {name=Msteer2n l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04e-12 ad=2.04e-12 ps=1.302e-05 pd=1.302e-05}
+T {complement} -800 210 0 0 0.15 0.15 {}
+T {true phase, one gate later} -600 290 0 0 0.15 0.15 {}
+T {small gate, so casc comes up
+with ibn} 90 70 0 0 0.15 0.15 {}
+T {10 kOhm lowers the diode drain
+toward that of Mbias_p} 120 190 0 0 0.15 0.15 {}
+T {one d unit, 10 uA for the
+cascode bias} 90 470 0 0 0.15 0.15 {}
+T {W/L 20 works with 0.2 V over
+casc at slow_cold} 490 70 0 0 0.15 0.15 {}
+T {9 kOhm as in the bias cell} 520 190 0 0 0.15 0.15 {}
+T {replica of the reference
+cascode} 490 350 0 0 0.15 0.15 {}
+T {replica of the d reference, so
+casc sits where the reference
+cascode gate does} 490 470 0 0 0.15 0.15 {}
+T {50 uA tail, five d
+units, 0.1 % narrow to
+centre d at typ} 990 470 0 0 0.15 0.15 {}
+T {d unit resistor} 1020 590 0 0 0.15 0.15 {}
+T {holds the tail drain at the
+reference drain voltage} 1510 330 0 0 0.15 0.15 {}
+T {wide, so the tail
+cascode keeps 0.1 V at
+slow_hot} 1280 260 0 1 0.15 0.15 {}
+T {matched switch} 1600 260 0 0 0.15 0.15 {}
+T {25 uA tail, five half
+units on the replica} 2590 470 0 0 0.15 0.15 {}
+T {60 kOhm, half width} 2620 590 0 0 0.15 0.15 {}
+T {same density for the 25 uA
+tail} 3110 330 0 0 0.15 0.15 {}
+T {half width for the 25 uA
+tail} 2880 260 0 1 0.15 0.15 {}
+T {matched switch} 3200 260 0 0 0.15 0.15 {}
 T {every tail unit is its own instance so that mismatch is drawn per unit} -860 -120 0 0 0.3 0.3 {}
 N -720 260 -600 260 {lab=d_n}
 N -800 260 -860 260 {lab=d}

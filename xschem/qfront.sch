@@ -25,110 +25,196 @@ C {iopin.sym} 2100 160 0 0 {name=p17 lab=cmp5p}
 C {iopin.sym} 5300 160 0 1 {name=p18 lab=cmp5n}
 C {iopin.sym} 1860 160 0 0 {name=p19 lab=cmp6p}
 C {iopin.sym} 5540 160 0 1 {name=p20 lab=cmp6n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MBP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
-T {diode for ibp, wide to keep
-the pin above 0.35 V} 90 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 100 0 0 {name=MLS l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {5 uA into the tail line} 350 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 420 0 0 {name=MLD l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-T {5 uA tail line, long against
-drain-voltage pull} 350 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MKS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {one unit, 1.25 uA} 610 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MKD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {replica of one cascode unit} 610 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MKR l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {one sink unit, sits at the ibn
-voltage so the sinks see the
-diode drain voltage} 610 390 0 0 0.15 0.15 {}
 C {lab_wire.sym} 540 200 0 0 {name=l1 sig_type=std_logic lab=sinkgate}
 C {lab_wire.sym} 540 360 0 0 {name=l2 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 540 300 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 860 100 0 0 {name=RT w=0.5u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {divider, common about 0.85
-vdd, so the follower cascode
-stays 0.1 V out of triode at
-the low end of the range} 960 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 220 0 0 {name=MRD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
-T {replica of the follower
-cascode, so the input devices
-and the copies see the same
-drain voltage; wide as the
-follower cascode} 930 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=MRJ l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {cascode as in the follower} 930 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 460 0 0 {name=MRS l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-T {5 uA for the replica} 930 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1120 460 0 0 {name=RB w=0.5u l=100u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {5.6 k source, about 1 ns with
-the load resistors, no
-capacitor} 1220 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 400 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 860 340 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 860 400 0 0 {name=l6 sig_type=std_logic lab=biasr}
 C {lab_wire.sym} 1120 160 0 0 {name=l7 sig_type=std_logic lab=common}
 C {lab_wire.sym} 860 280 0 0 {name=l8 sig_type=std_logic lab=cascode}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBN l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {diode for ibn, eight 1 um by
-12 um units of 1.25 uA, long
-for matching} 1590 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=M0P l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-T {input device, six 2 um units,
-copies take 1/3; wide for a low
-overdrive so the cascode keeps its
-drain room} 3340 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 100 0 0 {name=MFP l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
-T {1.875 uA, so the input
-device keeps a 3.1 uA bleed
-when integrator2 clips at
-zero} 3580 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 220 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
-T {follower cascode, body on
-source, wide for a low
-saturation voltage} 3490 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MJP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {cascode, stops the follower
-bias from following the gate
-and bending the copy gain} 3490 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 460 0 0 {name=MIP l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-T {5 uA follower bias} 3490 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3520 100 0 0 {name=l9 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 3380 220 0 0 {name=l10 sig_type=std_logic lab=cascode}
 C {lab_wire.sym} 3420 280 0 0 {name=l11 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 3320 400 0 0 {name=l12 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 3420 400 0 0 {name=l13 sig_type=std_logic lab=biasp}
 C {lab_pin.sym} 3420 340 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3250 250 0 0 {name=l15 sig_type=std_logic lab=common}
+C {lab_pin.sym} 3120 300 0 0 {name=l16 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 3120 420 0 0 {name=l17 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 3160 360 0 0 {name=l18 sig_type=std_logic lab=sink0p}
+C {lab_pin.sym} 3160 300 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3010 250 0 0 {name=l20 sig_type=std_logic lab=common}
+C {lab_pin.sym} 2880 300 0 0 {name=l21 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 2880 420 0 0 {name=l22 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 2920 360 0 0 {name=l23 sig_type=std_logic lab=sink1p}
+C {lab_pin.sym} 2920 300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2770 250 0 0 {name=l25 sig_type=std_logic lab=common}
+C {lab_pin.sym} 2640 300 0 0 {name=l26 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 2640 420 0 0 {name=l27 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 2680 360 0 0 {name=l28 sig_type=std_logic lab=sink2p}
+C {lab_pin.sym} 2680 300 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2530 250 0 0 {name=l30 sig_type=std_logic lab=common}
+C {lab_pin.sym} 2400 300 0 0 {name=l31 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 2400 420 0 0 {name=l32 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 2440 360 0 0 {name=l33 sig_type=std_logic lab=sink3p}
+C {lab_pin.sym} 2440 300 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2290 250 0 0 {name=l35 sig_type=std_logic lab=common}
+C {lab_pin.sym} 2160 300 0 0 {name=l36 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 2160 420 0 0 {name=l37 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 2200 360 0 0 {name=l38 sig_type=std_logic lab=sink4p}
+C {lab_pin.sym} 2200 300 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2050 250 0 0 {name=l40 sig_type=std_logic lab=common}
+C {lab_pin.sym} 1920 300 0 0 {name=l41 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 1920 420 0 0 {name=l42 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 1960 360 0 0 {name=l43 sig_type=std_logic lab=sink5p}
+C {lab_pin.sym} 1960 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1810 250 0 0 {name=l45 sig_type=std_logic lab=common}
+C {lab_pin.sym} 1680 300 0 0 {name=l46 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 1680 420 0 0 {name=l47 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 1720 360 0 0 {name=l48 sig_type=std_logic lab=sink6p}
+C {lab_pin.sym} 1720 300 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 100 0 1 {name=l50 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 4020 220 0 1 {name=l51 sig_type=std_logic lab=cascode}
+C {lab_wire.sym} 3980 280 0 1 {name=l52 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 4080 400 0 1 {name=l53 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 3980 400 0 1 {name=l54 sig_type=std_logic lab=biasn}
+C {lab_pin.sym} 3980 340 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4150 250 0 1 {name=l56 sig_type=std_logic lab=common}
+C {lab_pin.sym} 4280 300 0 1 {name=l57 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 4280 420 0 1 {name=l58 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 4240 360 0 1 {name=l59 sig_type=std_logic lab=sink0n}
+C {lab_pin.sym} 4240 300 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4390 250 0 1 {name=l61 sig_type=std_logic lab=common}
+C {lab_pin.sym} 4520 300 0 1 {name=l62 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 4520 420 0 1 {name=l63 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 4480 360 0 1 {name=l64 sig_type=std_logic lab=sink1n}
+C {lab_pin.sym} 4480 300 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4630 250 0 1 {name=l66 sig_type=std_logic lab=common}
+C {lab_pin.sym} 4760 300 0 1 {name=l67 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 4760 420 0 1 {name=l68 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 4720 360 0 1 {name=l69 sig_type=std_logic lab=sink2n}
+C {lab_pin.sym} 4720 300 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4870 250 0 1 {name=l71 sig_type=std_logic lab=common}
+C {lab_pin.sym} 5000 300 0 1 {name=l72 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 5000 420 0 1 {name=l73 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 4960 360 0 1 {name=l74 sig_type=std_logic lab=sink3n}
+C {lab_pin.sym} 4960 300 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5110 250 0 1 {name=l76 sig_type=std_logic lab=common}
+C {lab_pin.sym} 5240 300 0 1 {name=l77 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 5240 420 0 1 {name=l78 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 5200 360 0 1 {name=l79 sig_type=std_logic lab=sink4n}
+C {lab_pin.sym} 5200 300 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5350 250 0 1 {name=l81 sig_type=std_logic lab=common}
+C {lab_pin.sym} 5480 300 0 1 {name=l82 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 5480 420 0 1 {name=l83 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 5440 360 0 1 {name=l84 sig_type=std_logic lab=sink5n}
+C {lab_pin.sym} 5440 300 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5590 250 0 1 {name=l86 sig_type=std_logic lab=common}
+C {lab_pin.sym} 5720 300 0 1 {name=l87 sig_type=std_logic lab=sinkgate}
+C {lab_pin.sym} 5720 420 0 1 {name=l88 sig_type=std_logic lab=ibn}
+C {lab_wire.sym} 5680 360 0 1 {name=l89 sig_type=std_logic lab=sink6n}
+C {lab_pin.sym} 5680 300 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MBN l=12u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MBP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 100 0 0 {name=MLS l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 420 0 0 {name=MLD l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MKS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MKD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MKR l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 220 0 0 {name=MRD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=MRJ l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 460 0 0 {name=MRS l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 100 0 0 {name=MFP l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=M0P l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 220 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MJP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 460 0 0 {name=MIP l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 100 0 1 {name=MFN l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 100 0 1 {name=M0N l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 220 0 1 {name=MCN l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 340 0 1 {name=MJN l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 460 0 1 {name=MIN l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 100 0 0 {name=MY0P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4260 100 0 1 {name=MY0N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=MY1P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 100 0 1 {name=MY1N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 100 0 0 {name=MY2P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4740 100 0 1 {name=MY2N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 100 0 0 {name=MY3P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 100 0 1 {name=MY3N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 100 0 0 {name=MY4P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 100 0 1 {name=MY4N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MY5P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5460 100 0 1 {name=MY5N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MY6P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 100 0 1 {name=MY6N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 300 0 0 {name=MK0P l=0.5u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
@@ -137,291 +223,205 @@ as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 420 0 0 {name=MS0P l=14.5u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {6 units of 1 um by
-14.5 um, threshold
--3 lsb} 3170 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3250 220 0 0 {name=RL0P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 3250 250 0 0 {name=l15 sig_type=std_logic lab=common}
-C {lab_pin.sym} 3120 300 0 0 {name=l16 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 3120 420 0 0 {name=l17 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 3160 360 0 0 {name=l18 sig_type=std_logic lab=sink0p}
-C {lab_pin.sym} 3160 300 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=MY1P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MK1P l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 420 0 0 {name=MS1P l=14.5u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {7 units of 1 um by
-14.5 um, threshold
--2 lsb} 2930 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3010 220 0 0 {name=RL1P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 3010 250 0 0 {name=l20 sig_type=std_logic lab=common}
-C {lab_pin.sym} 2880 300 0 0 {name=l21 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 2880 420 0 0 {name=l22 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 2920 360 0 0 {name=l23 sig_type=std_logic lab=sink1p}
-C {lab_pin.sym} 2920 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 100 0 0 {name=MY2P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 300 0 0 {name=MK2P l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 420 0 0 {name=MS2P l=14.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {8 units of 1 um by
-14.5 um, threshold
--1 lsb} 2690 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2770 220 0 0 {name=RL2P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2770 250 0 0 {name=l25 sig_type=std_logic lab=common}
-C {lab_pin.sym} 2640 300 0 0 {name=l26 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 2640 420 0 0 {name=l27 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 2680 360 0 0 {name=l28 sig_type=std_logic lab=sink2p}
-C {lab_pin.sym} 2680 300 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 100 0 0 {name=MY3P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 300 0 0 {name=MK3P l=0.5u w=0.5u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 420 0 0 {name=MS3P l=14.5u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {9 units of 1 um by
-14.5 um, threshold 0
-lsb} 2450 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2530 220 0 0 {name=RL3P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2530 250 0 0 {name=l30 sig_type=std_logic lab=common}
-C {lab_pin.sym} 2400 300 0 0 {name=l31 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 2400 420 0 0 {name=l32 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 2440 360 0 0 {name=l33 sig_type=std_logic lab=sink3p}
-C {lab_pin.sym} 2440 300 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 100 0 0 {name=MY4P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 300 0 0 {name=MK4P l=0.5u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 420 0 0 {name=MS4P l=14.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {10 units of 1 um by
-14.5 um, threshold 1
-lsb} 2210 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2290 220 0 0 {name=RL4P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2290 250 0 0 {name=l35 sig_type=std_logic lab=common}
-C {lab_pin.sym} 2160 300 0 0 {name=l36 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 2160 420 0 0 {name=l37 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 2200 360 0 0 {name=l38 sig_type=std_logic lab=sink4p}
-C {lab_pin.sym} 2200 300 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=MY5P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 300 0 0 {name=MK5P l=0.5u w=0.5u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 420 0 0 {name=MS5P l=14.5u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {11 units of 1 um by
-14.5 um, threshold 2
-lsb} 1970 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2050 220 0 0 {name=RL5P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2050 250 0 0 {name=l40 sig_type=std_logic lab=common}
-C {lab_pin.sym} 1920 300 0 0 {name=l41 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 1920 420 0 0 {name=l42 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 1960 360 0 0 {name=l43 sig_type=std_logic lab=sink5p}
-C {lab_pin.sym} 1960 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MY6P l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-T {state copy, two 2 um by
-1 um units, 9.4 uA, own
-instance for its own
-mismatch} 1640 70 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MK6P l=0.5u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-T {cascode, small so the
-sink drain recovers fast
-after an overload} 1640 270 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=MS6P l=14.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {12 units of 1 um by
-14.5 um, threshold 3
-lsb} 1730 465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1810 220 0 0 {name=RL6P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-T {37 mV per lsb on each
-side, 2 ns with the node
-capacitance} 1730 190 0 1 0.15 0.15 {}
-C {lab_pin.sym} 1810 250 0 0 {name=l45 sig_type=std_logic lab=common}
-C {lab_pin.sym} 1680 300 0 0 {name=l46 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 1680 420 0 0 {name=l47 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 1720 360 0 0 {name=l48 sig_type=std_logic lab=sink6p}
-C {lab_pin.sym} 1720 300 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 100 0 1 {name=M0N l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-T {input device, six 2 um units,
-copies take 1/3; wide for a low
-overdrive so the cascode keeps its
-drain room} 4060 -70 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 100 0 1 {name=MFN l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
-T {1.875 uA, so the input
-device keeps a 3.1 uA bleed
-when integrator2 clips at
-zero} 3820 -70 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 220 0 1 {name=MCN l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
-T {follower cascode, body on
-source, wide for a low
-saturation voltage} 3910 190 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 340 0 1 {name=MJN l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-T {cascode, stops the follower
-bias from following the gate
-and bending the copy gain} 3910 310 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 460 0 1 {name=MIN l=12u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-T {5 uA follower bias} 3910 430 0 1 0.15 0.15 {}
-C {lab_pin.sym} 3880 100 0 1 {name=l50 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 4020 220 0 1 {name=l51 sig_type=std_logic lab=cascode}
-C {lab_wire.sym} 3980 280 0 1 {name=l52 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 4080 400 0 1 {name=l53 sig_type=std_logic lab=tail}
-C {lab_wire.sym} 3980 400 0 1 {name=l54 sig_type=std_logic lab=biasn}
-C {lab_pin.sym} 3980 340 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4260 100 0 1 {name=MY0N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 300 0 1 {name=MK0N l=0.5u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 420 0 1 {name=MS0N l=14.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {12 units} 4230 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4150 220 0 1 {name=RL0N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 4150 250 0 1 {name=l56 sig_type=std_logic lab=common}
-C {lab_pin.sym} 4280 300 0 1 {name=l57 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 4280 420 0 1 {name=l58 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 4240 360 0 1 {name=l59 sig_type=std_logic lab=sink0n}
-C {lab_pin.sym} 4240 300 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 100 0 1 {name=MY1N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MK1P l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 420 0 0 {name=MS1P l=14.5u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 300 0 1 {name=MK1N l=0.5u w=0.5u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 420 0 1 {name=MS1N l=14.5u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {11 units} 4470 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4390 220 0 1 {name=RL1N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 4390 250 0 1 {name=l61 sig_type=std_logic lab=common}
-C {lab_pin.sym} 4520 300 0 1 {name=l62 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 4520 420 0 1 {name=l63 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 4480 360 0 1 {name=l64 sig_type=std_logic lab=sink1n}
-C {lab_pin.sym} 4480 300 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4740 100 0 1 {name=MY2N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 300 0 0 {name=MK2P l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 420 0 0 {name=MS2P l=14.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4740 300 0 1 {name=MK2N l=0.5u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4740 420 0 1 {name=MS2N l=14.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {10 units} 4710 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4630 220 0 1 {name=RL2N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 4630 250 0 1 {name=l66 sig_type=std_logic lab=common}
-C {lab_pin.sym} 4760 300 0 1 {name=l67 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 4760 420 0 1 {name=l68 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 4720 360 0 1 {name=l69 sig_type=std_logic lab=sink2n}
-C {lab_pin.sym} 4720 300 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4980 100 0 1 {name=MY3N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 300 0 0 {name=MK3P l=0.5u w=0.5u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 420 0 0 {name=MS3P l=14.5u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 300 0 1 {name=MK3N l=0.5u w=0.5u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 420 0 1 {name=MS3N l=14.5u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {9 units} 4950 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4870 220 0 1 {name=RL3N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 4870 250 0 1 {name=l71 sig_type=std_logic lab=common}
-C {lab_pin.sym} 5000 300 0 1 {name=l72 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 5000 420 0 1 {name=l73 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 4960 360 0 1 {name=l74 sig_type=std_logic lab=sink3n}
-C {lab_pin.sym} 4960 300 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 100 0 1 {name=MY4N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 300 0 0 {name=MK4P l=0.5u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 420 0 0 {name=MS4P l=14.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5220 300 0 1 {name=MK4N l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5220 420 0 1 {name=MS4N l=14.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {8 units} 5190 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5110 220 0 1 {name=RL4N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 5110 250 0 1 {name=l76 sig_type=std_logic lab=common}
-C {lab_pin.sym} 5240 300 0 1 {name=l77 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 5240 420 0 1 {name=l78 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 5200 360 0 1 {name=l79 sig_type=std_logic lab=sink4n}
-C {lab_pin.sym} 5200 300 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5460 100 0 1 {name=MY5N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 300 0 0 {name=MK5P l=0.5u w=0.5u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 420 0 0 {name=MS5P l=14.5u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5460 300 0 1 {name=MK5N l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5460 420 0 1 {name=MS5N l=14.5u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-T {7 units} 5430 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5350 220 0 1 {name=RL5N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 5350 250 0 1 {name=l81 sig_type=std_logic lab=common}
-C {lab_pin.sym} 5480 300 0 1 {name=l82 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 5480 420 0 1 {name=l83 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 5440 360 0 1 {name=l84 sig_type=std_logic lab=sink5n}
-C {lab_pin.sym} 5440 300 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 100 0 1 {name=MY6N l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MK6P l=0.5u w=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=MS6P l=14.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 300 0 1 {name=MK6N l=0.5u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 420 0 1 {name=MS6N l=14.5u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/rppd.sym} 3250 220 0 0 {name=RL0P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4150 220 0 1 {name=RL0N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3010 220 0 0 {name=RL1P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4390 220 0 1 {name=RL1N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2770 220 0 0 {name=RL2P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4630 220 0 1 {name=RL2N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2530 220 0 0 {name=RL3P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4870 220 0 1 {name=RL3N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2290 220 0 0 {name=RL4P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5110 220 0 1 {name=RL4N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2050 220 0 0 {name=RL5P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5350 220 0 1 {name=RL5N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1810 220 0 0 {name=RL6P w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5590 220 0 1 {name=RL6N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 860 100 0 0 {name=RT w=0.5u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1120 460 0 0 {name=RB w=0.5u l=100u model=rppd body=vss b=0 m=1 spiceprefix=X}
+T {diode for ibp, wide to keep
+the pin above 0.35 V} 90 70 0 0 0.15 0.15 {}
+T {5 uA into the tail line} 350 70 0 0 0.15 0.15 {}
+T {5 uA tail line, long against
+drain-voltage pull} 350 390 0 0 0.15 0.15 {}
+T {one unit, 1.25 uA} 610 70 0 0 0.15 0.15 {}
+T {replica of one cascode unit} 610 270 0 0 0.15 0.15 {}
+T {one sink unit, sits at the ibn
+voltage so the sinks see the
+diode drain voltage} 610 390 0 0 0.15 0.15 {}
+T {divider, common about 0.85
+vdd, so the follower cascode
+stays 0.1 V out of triode at
+the low end of the range} 960 70 0 0 0.15 0.15 {}
+T {replica of the follower
+cascode, so the input devices
+and the copies see the same
+drain voltage; wide as the
+follower cascode} 930 190 0 0 0.15 0.15 {}
+T {cascode as in the follower} 930 310 0 0 0.15 0.15 {}
+T {5 uA for the replica} 930 430 0 0 0.15 0.15 {}
+T {5.6 k source, about 1 ns with
+the load resistors, no
+capacitor} 1220 430 0 0 0.15 0.15 {}
+T {diode for ibn, eight 1 um by
+12 um units of 1.25 uA, long
+for matching} 1590 390 0 0 0.15 0.15 {}
+T {input device, six 2 um units,
+copies take 1/3; wide for a low
+overdrive so the cascode keeps its
+drain room} 3340 -70 0 0 0.15 0.15 {}
+T {1.875 uA, so the input
+device keeps a 3.1 uA bleed
+when integrator2 clips at
+zero} 3580 -70 0 0 0.15 0.15 {}
+T {follower cascode, body on
+source, wide for a low
+saturation voltage} 3490 190 0 0 0.15 0.15 {}
+T {cascode, stops the follower
+bias from following the gate
+and bending the copy gain} 3490 310 0 0 0.15 0.15 {}
+T {5 uA follower bias} 3490 430 0 0 0.15 0.15 {}
+T {6 units of 1 um by
+14.5 um, threshold
+-3 lsb} 3170 465 0 0 0.15 0.15 {}
+T {7 units of 1 um by
+14.5 um, threshold
+-2 lsb} 2930 465 0 0 0.15 0.15 {}
+T {8 units of 1 um by
+14.5 um, threshold
+-1 lsb} 2690 465 0 0 0.15 0.15 {}
+T {9 units of 1 um by
+14.5 um, threshold 0
+lsb} 2450 465 0 0 0.15 0.15 {}
+T {10 units of 1 um by
+14.5 um, threshold 1
+lsb} 2210 465 0 0 0.15 0.15 {}
+T {11 units of 1 um by
+14.5 um, threshold 2
+lsb} 1970 465 0 0 0.15 0.15 {}
+T {state copy, two 2 um by
+1 um units, 9.4 uA, own
+instance for its own
+mismatch} 1640 70 0 1 0.15 0.15 {}
+T {cascode, small so the
+sink drain recovers fast
+after an overload} 1640 270 0 1 0.15 0.15 {}
+T {12 units of 1 um by
+14.5 um, threshold 3
+lsb} 1730 465 0 0 0.15 0.15 {}
+T {37 mV per lsb on each
+side, 2 ns with the node
+capacitance} 1730 190 0 1 0.15 0.15 {}
+T {input device, six 2 um units,
+copies take 1/3; wide for a low
+overdrive so the cascode keeps its
+drain room} 4060 -70 0 1 0.15 0.15 {}
+T {1.875 uA, so the input
+device keeps a 3.1 uA bleed
+when integrator2 clips at
+zero} 3820 -70 0 1 0.15 0.15 {}
+T {follower cascode, body on
+source, wide for a low
+saturation voltage} 3910 190 0 1 0.15 0.15 {}
+T {cascode, stops the follower
+bias from following the gate
+and bending the copy gain} 3910 310 0 1 0.15 0.15 {}
+T {5 uA follower bias} 3910 430 0 1 0.15 0.15 {}
+T {12 units} 4230 465 0 1 0.15 0.15 {}
+T {11 units} 4470 465 0 1 0.15 0.15 {}
+T {10 units} 4710 465 0 1 0.15 0.15 {}
+T {9 units} 4950 465 0 1 0.15 0.15 {}
+T {8 units} 5190 465 0 1 0.15 0.15 {}
+T {7 units} 5430 465 0 1 0.15 0.15 {}
 T {state copy, two 2 um by
 1 um units, 9.4 uA, own
 instance for its own
 mismatch} 5760 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 300 0 1 {name=MK6N l=0.5u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
 T {cascode, small so the
 sink drain recovers fast
 after an overload} 5760 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 420 0 1 {name=MS6N l=14.5u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 T {6 units} 5670 465 0 1 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5590 220 0 1 {name=RL6N w=0.5u l=115.25u model=rppd body=vss b=0 m=1 spiceprefix=X}
 T {37 mV per lsb on each
 side, 2 ns with the node
 capacitance} 5670 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 5590 250 0 1 {name=l86 sig_type=std_logic lab=common}
-C {lab_pin.sym} 5720 300 0 1 {name=l87 sig_type=std_logic lab=sinkgate}
-C {lab_pin.sym} 5720 420 0 1 {name=l88 sig_type=std_logic lab=ibn}
-C {lab_wire.sym} 5680 360 0 1 {name=l89 sig_type=std_logic lab=sink6n}
-C {lab_pin.sym} 5680 300 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {bias from the 10 uA pins} -100 -200 0 0 0.3 0.3 {}
 T {sink cascode gate, one vgs above ibn} 440 -200 0 0 0.3 0.3 {}
 T {follower cascode gate, puts qp and qn at
