@@ -68,7 +68,7 @@ cload6 therm6 0 10f
 .control
 set num_threads=1
 save vdd p1 p1b p2ah therm3 xquantizer.cmp3p xquantizer.cmp3n xquantizer.xcomp3.setb xquantizer.xcomp3.resetb i(vsupply)
-tran 50p 708n
+tran 50p 708n 0 0.25n
 
 let period = 24.414n
 let half = v(vdd)[length(v(vdd)) - 1] / 2

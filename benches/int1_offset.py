@@ -5,9 +5,10 @@ import numpy as np
 
 from ullsi import measure, modbench
 
-START = 8
+# with the 1 pF reference pin the cells reach their current about 14 periods after the supply ramp
+START = 16
 # Thue-Morse order keeps the dac's running sum within a unit or two, and keeps it apart from the state
-PATTERN = [bin(n).count("1") % 2 for n in range(32)]
+PATTERN = [bin(n).count("1") % 2 for n in range(36)]
 
 
 def msb_points(vdd):

@@ -21,11 +21,11 @@ ireference vdd iref 10u
 rreference vdd iref 100meg
 creference iref 0 1p
 
-* input: 60 periods at 10 uA, 40 at 24 uA, 40 at 10 uA, 1 ns edges
-iinp 0 inp pwl(0 10u 1.46484u 10u 1.46584u 24u 2.44141u 24u 2.44241u 10u 3.41797u 10u)
+* input: 45 periods at 10 uA, 30 at 24 uA, 30 at 10 uA, 1 ns edges
+iinp 0 inp <<input>>
 rinp inp 0 1meg
 cinp inp 0 200f
-iinn inn 0 pwl(0 10u 1.46484u 10u 1.46584u 24u 2.44141u 24u 2.44241u 10u 3.41797u 10u)
+iinn inn 0 <<input>>
 rinn inn 0 1meg
 cinn inn 0 200f
 
@@ -39,8 +39,8 @@ cload5 therm5 0 10f
 cload6 therm6 0 10f
 
 * the whole loop runs with KLU from a power-up (KLU cannot find the operating point) at
-* reltol 1e-3, as the modulator_dc bench does
-.option reltol=1e-3 klu
+* reltol 2e-3, as the modulator_dc bench does
+.option reltol=2e-3 klu
 
 """
 
@@ -48,7 +48,7 @@ CONTROL = """\
 .control
 set num_threads=1
 <<saves>>
-tran 0.2n 3.42u 0 0.5n uic
+tran 0.2n <<stop>> 0 0.5n uic
 write overload.raw
 .endc
 .end
@@ -56,9 +56,14 @@ write overload.raw
 
 UNIT2 = 12.5e-6
 ENVELOPE = (-1.2, 2.6)
-BASELINE = (20, 60)
-RETURN_PERIOD = 100
-PERIODS = 140
+
+# the overload runs past the 16 periods in which u2 reaches the cells' clip near 4 D, and the
+# recovery window is half as long again as the 20-period limit
+OVERLOAD_PERIOD = 45
+RETURN_PERIOD = 75
+PERIODS = 105
+BASELINE = (20, OVERLOAD_PERIOD)
+LEVELS_UA = (10.0, 24.0, 10.0)
 
 
 def saves(integrators):
@@ -69,7 +74,10 @@ def saves(integrators):
 def deck(header, netlist, integrators):
     includes = "\n".join(f".include {path}" for path in modbench.includes(header, netlist))
     control = CONTROL.replace("<<saves>>", modbench.save_lines(saves(integrators)))
-    return "\n".join([TITLE, includes, CIRCUIT + control])
+    control = control.replace("<<stop>>", f"{PERIODS * modbench.PERIOD + 2e-9:.6g}")
+    lengths = (OVERLOAD_PERIOD, RETURN_PERIOD - OVERLOAD_PERIOD, PERIODS - RETURN_PERIOD)
+    circuit = CIRCUIT.replace("<<input>>", modbench.pwl(modbench.input_steps(LEVELS_UA, lengths)))
+    return "\n".join([TITLE, includes, circuit + control])
 
 
 def int2_state(v, integrator, instants):
@@ -102,7 +110,7 @@ def main():
     print(f"recovery_cycles = {periods}")
     print(f"recovered = {int(recovered)}")
     print(f"u1_mean_before_d = {baseline.mean():.4f}")
-    print(f"u1_peak_overload_d = {u1[60:RETURN_PERIOD].max():.4f}")
+    print(f"u1_peak_overload_d = {u1[OVERLOAD_PERIOD:RETURN_PERIOD].max():.4f}")
     print(f"u2_peak_d = {np.abs(u2).max():.4f}")
 
 

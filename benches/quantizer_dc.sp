@@ -162,7 +162,7 @@ let clip_excursion_mv = 1e3 * vecmax(excursion)
 print clip_excursion_mv
 
 * clocked codes, read 3 ns after phi1 falls; level j is decided in period j + 1
-tran 0.1n 360n
+tran 0.1n 360n 0 0.5n
 let period = 24.414n
 let half = v(vdd)[0] / 2
 let code_errors = 0

@@ -10,27 +10,30 @@ from pathlib import Path
 import numpy as np
 
 from ullsi import modbench, tian
+from ullsi.netlist import Cell, subckt
 
-# name, cell, static phase (1 or 2), cuts as (device, pin), injection signs; integrator1's cell a
-# and integrator2's cell b track in phi1, and each input pin sees its dump branch in the other phase
+# name, cell, static phase (1 or 2), cut groups, injection signs; each group is a function that finds
+# the fingers of one device by connection, so the cut works on the extracted netlist too. Integrator1's
+# cell a and integrator2's cell b track in phi1, and each input pin sees its dump branch in the other phase
 LOOPS = [
     ("integrator1 cell a track loop, differential", "integrator1", 1,
-     [("XMMAp", 1), ("XMMAn", 1)], [1, -1]),
+     [lambda c: c.memory("a", "p"), lambda c: c.memory("a", "n")], [1, -1]),
     ("integrator1 cell b track loop, differential", "integrator1", 2,
-     [("XMMBp", 1), ("XMMBn", 1)], [1, -1]),
+     [lambda c: c.memory("b", "p"), lambda c: c.memory("b", "n")], [1, -1]),
     ("integrator2 cell a track loop, differential", "integrator2", 2,
-     [("XMMAp", 1), ("XMMAn", 1)], [1, -1]),
+     [lambda c: c.memory("a", "p"), lambda c: c.memory("a", "n")], [1, -1]),
     ("integrator2 cell b track loop, differential", "integrator2", 1,
-     [("XMMBp", 1), ("XMMBn", 1)], [1, -1]),
+     [lambda c: c.memory("b", "p"), lambda c: c.memory("b", "n")], [1, -1]),
     ("integrator1 common-mode amplifier loop", "integrator1", 1,
-     [("XMKp", 1), ("XMKn", 1)], [1, 1]),
+     [lambda c: c.sinks("p"), lambda c: c.sinks("n")], [1, 1]),
     ("integrator2 common-mode amplifier loop", "integrator2", 2,
-     [("XMKp", 1), ("XMKn", 1)], [1, 1]),
-    ("integrator1 dump loop, side p", "integrator1", 2, [("XMDp", 1)], [1]),
-    ("integrator2 dump loop, side p", "integrator2", 1, [("XMDp", 1)], [1]),
-    ("integrator1 cross-copy loop", "integrator1", 1, [("XMXn", 1)], [1]),
-    ("integrator2 cross-copy loop", "integrator2", 2, [("XMXn", 1)], [1]),
+     [lambda c: c.sinks("p"), lambda c: c.sinks("n")], [1, 1]),
+    ("integrator1 dump loop, side p", "integrator1", 2, [lambda c: c.dumps("p")], [1]),
+    ("integrator2 dump loop, side p", "integrator2", 1, [lambda c: c.dumps("p")], [1]),
+    ("integrator1 cross-copy loop", "integrator1", 1, [lambda c: c.cross_copies("n")], [1]),
+    ("integrator2 cross-copy loop", "integrator2", 2, [lambda c: c.cross_copies("n")], [1]),
 ]
+GATE = 1
 
 BOOSTED_LEVEL = 1.5
 PORTS = "vdd vss {inp} {inn} {op} {on} {ibn} {ibp} " + " ".join(modbench.PHASES)
@@ -51,11 +54,12 @@ def phase_levels(phase_on, vdd):
 
 def deck(header, netlist, loop, vdd):
     name, cell, phase_on, cuts, signs = loop
+    devices = Cell(subckt(netlist, cell), cell)
     text = netlist
     tags = []
-    for k, (device, pin) in enumerate(cuts):
+    for k, group in enumerate(cuts):
         tag = f"t{k}"
-        text, _ = tian.break_loop(text, cell, device, pin, tag)
+        text, _ = tian.break_loop(text, cell, [finger.device.name for finger in group(devices)], GATE, tag)
         tags.append(tag)
     extra = {"integrator1": " ".join(f"{t}_x {t}_y" for t in tags) if cell == "integrator1" else "",
              "integrator2": " ".join(f"{t}_x {t}_y" for t in tags) if cell == "integrator2" else ""}
@@ -129,6 +133,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, KeyError) as err:
+    except (RuntimeError, ValueError, OSError, LookupError) as err:
         print(f"stability failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -25,19 +25,20 @@ cqn qn vss 15f
 * msb to the dac, 250 um
 cmsb msb vss 25f
 
-* phases along both integrators, 400 um each
-cp1 p1 vss 40f
-cp1b p1b vss 40f
-cp2 p2 vss 40f
-cp2b p2b vss 40f
-cp1a p1a vss 40f
-cp1ab p1ab vss 40f
-cp2a p2a vss 40f
-cp2ab p2ab vss 40f
-cp1ah p1ah vss 40f
-cp2ah p2ah vss 40f
-cp1h p1h vss 40f
-cp2h p2h vss 40f
+* phases along integrator2, 200 um each; integrator1 is drawn, and its extracted netlist
+* carries the phase wiring along it
+cp1 p1 vss 20f
+cp1b p1b vss 20f
+cp2 p2 vss 20f
+cp2b p2b vss 20f
+cp1a p1a vss 20f
+cp1ab p1ab vss 20f
+cp2a p2a vss 20f
+cp2ab p2ab vss 20f
+cp1ah p1ah vss 20f
+cp2ah p2ah vss 20f
+cp1h p1h vss 20f
+cp2h p2h vss 20f
 
 * bias lines, 200 to 300 um
 cbn1 ibn_int1 vss 25f

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import numpy as np
@@ -64,6 +63,20 @@ def test_break_adds_ports_and_cuts_one_pin():
     assert "xbuf y pin x_out vss tie" in lines
 
 
+def test_break_cuts_every_finger_of_a_device_onto_one_port():
+    fingers = CELL.replace("g1 a vss y vss 1m", "g1 a vss y vss 0.5m\ng1b a vss y vss 0.5m")
+    text, net = tian.break_loop(fingers, "loop", ["g1", "g1b"], 2, "tp")
+    lines = text.splitlines()
+    assert net == "y"
+    assert "g1 a vss tp_y vss 0.5m" in lines and "g1b a vss tp_y vss 0.5m" in lines
+    assert sum(line.startswith("vtp_tie") for line in lines) == 1
+
+
+def test_break_refuses_fingers_on_different_nets():
+    with pytest.raises(tian.BreakError):
+        tian.break_loop(CELL, "loop", ["g1", "g2"], 2, "tp")
+
+
 def test_break_refuses_what_it_cannot_find():
     with pytest.raises(tian.BreakError):
         tian.break_loop(CELL, "loop", "g9", 2, "tp")
@@ -73,7 +86,6 @@ def test_break_refuses_what_it_cannot_find():
         tian.break_loop(CELL, "loop", "r1", 5, "tp")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the known loop")
 def test_injections_in_ngspice_give_the_known_loop(tmp_path):
     # the loop is cut at the input of g1; the pin side is the controlling input, x is the net y
     text, _ = tian.break_loop(CELL, "loop", "g1", 2, "tp")

@@ -159,6 +159,14 @@ class Cell:
     def sinks(self, side):
         return self.need(self.mos(NMOS, "cm_out", (f"high_{side}", "vss")), f"sink of high_{side}")
 
+    def dumps(self, side):
+        return self.need(self.mos(NMOS, f"dump_gate_{side}", (f"dump_{side}", "vss")), f"dump sink of dump_{side}")
+
+    def cross_copies(self, side):
+        """The small copy on high_side whose gate is the other side's high node."""
+        other = "n" if side == "p" else "p"
+        return self.need(self.mos(NMOS, f"high_{other}", (f"high_{side}", "vss")), f"cross copy of high_{side}")
+
     def cascodes(self, side):
         return self.need(self.mos(PMOS, "casc_p", (f"high_{side}", f"fold_{side}")),
                          f"cascode of fold_{side}")

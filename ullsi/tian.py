@@ -24,13 +24,14 @@ def logical_lines(text):
 
 
 def break_loop(text, subckt, device, pin, tag):
-    """Cut one pin of one device in a subcircuit from its net.
+    """Cut one pin of a device, or of every finger in a list of devices, in a subcircuit from its net.
 
-    The net and the pin become two new ports, tag_x and tag_y, at the end of the subcircuit's
+    The net and the pins become two new ports, tag_x and tag_y, at the end of the subcircuit's
     port list. Returns the new netlist text and the net that was cut.
     """
+    names = {device.lower()} if isinstance(device, str) else {d.lower() for d in device}
     lines = logical_lines(text)
-    inside, found_subckt, net = False, False, None
+    inside, found_subckt, net, cut = False, False, None, set()
     out = []
     for line in lines:
         fields = line.split()
@@ -42,22 +43,27 @@ def break_loop(text, subckt, device, pin, tag):
             line = f"{line} {tag}_x {tag}_y"
         elif inside and head == ".ends":
             inside = False
-        elif inside and head == device.lower():
+        elif inside and head in names:
             nodes = fields[1:]
             if pin >= len(nodes) or "=" in nodes[pin]:
-                raise BreakError(f"{device} in {subckt} has no pin {pin}")
-            if net is not None:
-                raise BreakError(f"{device} appears twice in {subckt}")
-            net = nodes[pin]
+                raise BreakError(f"{fields[0]} in {subckt} has no pin {pin}")
+            if head in cut:
+                raise BreakError(f"{fields[0]} appears twice in {subckt}")
+            if net is None:
+                net = nodes[pin]
+                out.append(f"v{tag}_tie {tag}_x {net} 0")
+            elif nodes[pin].lower() != net.lower():
+                raise BreakError(f"pin {pin} of {fields[0]} is on {nodes[pin]}, not on {net}")
+            cut.add(head)
             nodes[pin] = f"{tag}_y"
             line = " ".join([fields[0]] + nodes)
             out.append(f"* {tag}: pin {pin} of {fields[0]} cut from {net}")
-            out.append(f"v{tag}_tie {tag}_x {net} 0")
         out.append(line)
     if not found_subckt:
         raise BreakError(f"no subcircuit {subckt}")
-    if net is None:
-        raise BreakError(f"no device {device} in {subckt}")
+    missing = names - cut
+    if missing:
+        raise BreakError(f"no device {', '.join(sorted(missing))} in {subckt}")
     return "\n".join(out) + "\n", net
 
 
