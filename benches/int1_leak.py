@@ -9,7 +9,7 @@ TITLE = "* int1_leak: pole, cell currents and headroom of integrator1 loaded by 
 CIRCUIT = """\
 .param per=24.414n n0=20
 .param t0={0.5n + n0*per}
-.option reltol=2e-3 klu
+.option reltol=1e-3 klu
 
 * the supply ramps up with every node at zero, as in the whole-modulator runs
 vdd vdd 0 pwl(0 0 20n {vdd})

@@ -79,7 +79,7 @@ vlrn lr2n 0 0.7
 vqbpr ibpqr 0 0.6
 vqbnr ibnqr 0 0.6
 
-.option reltol=2e-3 klu
+.option reltol=1e-3 klu
 
 """
 

@@ -39,8 +39,8 @@ cload5 therm5 0 10f
 cload6 therm6 0 10f
 
 * the whole loop runs with KLU from a power-up (KLU cannot find the operating point) at
-* reltol 2e-3, as the modulator_dc bench does
-.option reltol=2e-3 klu
+* reltol 1e-3, as the modulator_dc bench does
+.option reltol=1e-3 klu
 
 """
 

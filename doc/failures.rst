@@ -509,3 +509,36 @@ Inner nets unnamed on a layout that does not match the schematic
    the inner nets (well_..., net_...), because net names come from the match against the
    schematic. The benches then stop with "no memory device on gate_a_p". The benches can only read
    a layout that matches the current schematic.
+
+Sign-off run of 62 minutes on 8 cores
+   The clean-clone run of commit d4858eb took 451 CPU-minutes. modulator_dc took 1971 to 2386 s a
+   corner and overload 1099 to 1346 s, about 8.5 s of CPU a period at typ, of which 91 % was spent
+   evaluating the transistors (about 4 Newton iterations a time point, 180 of the 223 time points a
+   period at the clock edges). The clock generator holds about 170 of the modulator's 580 transistors.
+   comparator_timing (470 to 585 s) and quantizer_dc (64 s a sample) had a print step of 50 ps and
+   0.1 ns, which also capped the internal step. The changes, each checked at typ:
+
+   * comparator_timing and quantizer_dc cap the step at 0.25 ns and 0.5 ns. comparator_timing read
+     0.4787 ns of margin, 0.0167 %/ns of drift and 0.474 % of kickback, against 0.478 ns, 0.0195 %/ns
+     and 0.481 % before; the thresholds and the input hold of quantizer_dc did not move.
+   * A looser reltol was tried and set aside. At 2e-3, on the netlists of commit d4858eb,
+     modulator_dc at typ read +0.8125 %FS against +0.8250 %FS in 1523 s instead of 1971 s, and
+     int1_leak read 0.332 % against 0.342 % at typ and 0.969 % against 0.948 % at slow_hot. But with
+     integrator1 extracted the power run stopped on a time step at 111 ns (node iref) at typ, and
+     memory_settling read 2.71 % at slow_cold against 0.096 % at 1e-3. At 4e-3 modulator_dc
+     stopped at 1.28 us (node iref). The benches stay at 1e-3.
+   * overload holds +0.5 FS for 45 periods, 1.2 FS for 30 and +0.5 FS for 30 (was 60, 40, 40). The
+     second state reaches the cells' clip near 4 D after about 16 periods, and 30 periods of
+     recovery are half as long again as the 20-period limit. At typ, on the extracted integrator1,
+     it read 8 periods, as the 140-period run did on the schematic.
+
+   The extracted integrator1 has 166 transistors against the schematic's 50 multi-finger devices,
+   and the benches that hold it took about 30 % longer at typ (int1_leak 239 s against 183 s,
+   power 479 s against 364 s, with other runs sharing the machine).
+
+int1_offset fitted the bias start-up
+   With the 1 pF reference pin, integrator1's cells reach their current about 14 periods after the
+   supply ramp, and the bench fitted its offset from period 8. The fit now starts at period 16 over
+   20 periods of a 36-period Thue-Morse pattern. At typ with no mismatch it reads -1.30 %FS with a
+   fitted leak of -0.64 % (extracted integrator1, commit c7a3b3e), so the systematic offset alone
+   misses the ±0.2 %FS row.

@@ -46,10 +46,8 @@ def input_steps(levels_ua, periods, edge=1e-9):
 
 
 # the whole loop is too slow for a 245-period run at reltol 1e-4 with the default solver,
-# so it runs with KLU from a power-up (KLU cannot find the operating point) at reltol 2e-3;
-# against 1e-3 that moved the dc result by 0.01 %FS and int1_leak by 0.02 % at typ and slow_hot,
-# and at 4e-3 the run stopped on a time step
-SOLVER = ".option reltol=2e-3 klu"
+# so it runs with KLU from a power-up (KLU cannot find the operating point) at reltol 1e-3
+SOLVER = ".option reltol=1e-3 klu"
 
 
 def deck_text(title, includes, input_points, periods, saves, raw, vdd="{vdd}"):
