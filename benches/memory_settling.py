@@ -107,10 +107,18 @@ let t_long = open_long + 3n
 meas tran held_before find diff at=$&t_before
 meas tran held_step find diff at=$&t_step
 meas tran held_long find diffr at=$&t_long
+
+* each copy's step is taken from its own held value before the step, because the two copies leave
+* the start-up up to 0.7 uA apart, by an amount that moved with reltol
+meas tran open_before_r when q1ah=$&half fall=1 from=$&tprev
+let t_before_r = open_before_r + 3n
+meas tran held_before_r find diffr at=$&t_before_r
 let track_ns = (open_step - tstep)*1e9
 let long_ns = (open_long - tstep)*1e9
-let step_ua = (held_long - held_before)*1e6
-let err = 100*abs(held_step - held_long)/abs(held_long - held_before)
+let step_ua = (held_long - held_before_r)*1e6
+let copies_ua = (held_before_r - held_before)*1e6
+echo "copies_apart_ua = $&copies_ua"
+let err = 100*abs((held_step - held_before) - (held_long - held_before_r))/abs(held_long - held_before_r)
 echo "track_ns = $&track_ns"
 echo "reference_track_ns = $&long_ns"
 echo "step_ua = $&step_ua"

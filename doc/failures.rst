@@ -542,3 +542,14 @@ int1_offset fitted the bias start-up
    20 periods of a 36-period Thue-Morse pattern. At typ with no mismatch it reads -1.30 %FS with a
    fitted leak of -0.64 % (extracted integrator1, commit c7a3b3e), so the systematic offset alone
    misses the ±0.2 %FS row.
+
+memory_settling read the two copies' start-up
+   The bench compares integrator1's cell a after 10 ns of tracking with a second copy that tracks for
+   60 ns, and took both held values from the first copy's state before the step. With integrator1
+   extracted, at slow_cold, it read 2.71 %, 0.096 %, 1.29 %, 0.89 % and 0.67 % at reltol 2e-3, 1e-3,
+   5e-4, 2e-4 and 1e-4, because the two copies leave the start-up up to 0.7 uA apart, by an amount
+   that moves with the solver's tolerance. Each copy's step is now taken from its own held value
+   before the step. That reads 1.00 %, 1.08 % and 1.06 % at 2e-3, 1e-3 and 5e-4 (exploration runs on
+   the netlists of commit c7a3b3e), so the figure no longer rests on the solver, and the row at
+   slow_cold is missed by a wide margin on the extracted integrator1. The schematic figures of earlier
+   runs (0.33 % at slow_cold in the run of commit d4858eb) were read the old way.

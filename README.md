@@ -75,11 +75,12 @@ cycle before the overload already lies outside the fixed bound, so the post refu
 every corner. The two rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners
 (doc/crossed_corners.rst).
 
-integrator1 is drawn (layout/integrator1.py), DRC and LVS clean, and its configuration,
-signoff/integrator1.toml, runs int1_leak on the extracted integrator1 with integrator2 and the clock
-generator on their schematics: 0.56 % at typ, 1.27 % at slow_hot, 0.97 % at slow_cold and 0.71 % at
-fast_cold (`signoff run` at commit c12fd8f). The models configuration above still simulates
-integrator1's schematic. The longest bench is modulator_dc at slow_cold, 2386 s of CPU on one thread.
+integrator1 is drawn (layout/integrator1.py), DRC and LVS clean, and every bench that holds it
+simulates its extracted netlist: the models configuration carries its layout, and the Netlist column
+says "integrator1 extracted, the rest schematic" for those rows. Its own configuration,
+signoff/integrator1.toml, adds DRC, LVS, extraction and the int1_leak row on integrator1 alone. The
+other blocks are schematics with estimated wire loads (spice/wireload.spice, without the phase wiring
+along integrator1, which its extraction carries).
 
 ![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
