@@ -64,7 +64,9 @@ What failed
 
 Integrator1 leaks 1.07 % at ff, 1.08 V and 125 C, and both integrators leave a device 9 to 13 mV in
 triode there. This case is kept as the row int1_leak_low_supply_hot (fast_cold at 1.08 V and
-125 C) and the headroom is listed with the integrator headroom item of the pending list.
+125 C) and the headroom is listed with the integrator headroom item of the pending list. With
+integrator1 extracted the row reads 1.04 % with a device 4.7 mV in triode (signoff sim at commit
+c9b8c1a).
 
 The clock generator's advance falls to 0.28 ns at ff, 1.08 V and 125 C (kept as the row
 advance_low_supply_hot) and to 0.27 ns with typical devices and bcs passives (listed as pending,

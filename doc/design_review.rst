@@ -124,8 +124,10 @@ the pending list.
      - Integrator1 leak at most 1 % in the loop at every corner, aiming at 0.5 %. int1_leak runs on the
        clock generator's phases, over the loop's state range and with the loop's solver settings.
        Integrator1 was redesigned (a single sink with a cross copy, series resistors on the memory
-       capacitors): 0.32 to 0.95 % on int1_leak, and -0.7 to +1.2 % in the loop except at slow_cold,
-       where the cross copy overcompensates the loop's small states (-2.0 %, dc +2.20 %FS, open).
+       capacitors). On the schematic int1_leak read 0.32 to 0.95 %, and the cross copy overcompensated
+       the loop's small states at slow_cold (-2.0 %, dc +2.20 %FS). With integrator1 extracted, dc
+       reads -1.41 to +0.68 %FS at the four corners (met), the loop leak -2.0 % to +2.0 %, and
+       int1_leak 1.27 % at slow_hot (open).
      - int1_leak at every corner, and loop_leak_pct, which modulator_dc fits from the held currents of
        both memory cells
    * - F2
@@ -136,9 +138,9 @@ the pending list.
      - high
      - Common-mode current within 2 % of J at every corner, with matched drain voltages in the sense and
        sink mirrors. Both integrators carry their 0 dBFS states (3.2 D and 3.45 D) with margin. Cell
-       currents now within -4 % to +6.3 % of J in the loop (integrator1 +3.8 % at typ and +6.3 % at
-       fast_cold with the one-mirror bias cell, open); integrator2 reaches 36 to 39 µA of the 43 µA
-       that 3.45 D needs (open).
+       currents are now within -3.8 % to +6.7 % of J in the loop with integrator1 extracted
+       (integrator1 +4.3 % at typ and +6.7 % at fast_cold with the one-mirror bias cell, open);
+       integrator2 reaches 36 to 39 µA of the 43 µA that 3.45 D needs (open).
      - cell-current figures of both integrators in int1_leak and in modulator_dc, at every corner
    * - F3
      - At slow_hot the fold sources sit 49 to 63 mV in triode in every state, because the fold node is
@@ -183,14 +185,17 @@ the pending list.
        The common-mode amplifier loop and the dump loop were never broken.
      - medium
      - Tian's breaks on the common-mode amplifier loops and the dump loops, besides the differential
-       track loops, cut inside the netlist that the sign-off supplies. With the series resistors every
-       loop that crosses unity keeps at least 65.3 degrees (met).
+       track loops, cut inside the netlist that the sign-off supplies. The cuts find their devices by
+       connection, so they run on the extracted integrator1, where every loop that crosses unity keeps
+       at least 62.2 degrees (met).
      - loop_stability at every corner
    * - F8
      - At slow_cold the state already spans -0.73 D to 2.79 D before the overload, outside the fixed
        bound, so the 38 periods measure the ordinary limit cycle. The post never checked the baseline.
      - medium
-     - The post prints the baseline excursion and fails when the baseline is out of the bound.
+     - The post prints the baseline excursion and fails when the baseline is out of the bound. With
+       integrator1 extracted the baseline is out at slow_hot and fast_cold, and the slow_cold run stops
+       on a time step (open); typ recovers in 8 periods.
      - overload at every corner
    * - F9
      - The differential track-loop crossover is 50 to 56 MHz at slow_hot against 99 to 110 MHz at
@@ -198,8 +203,9 @@ the pending list.
        looked. memory_settling used ideal pulses and left out the pin kick and the DAC step.
      - medium
      - memory_settling on the clock generator's phases, with the pin kick and the DAC step, printing its
-       figure at every corner (the row stays at slow_cold). It read 6.87 % at slow_cold, and reads
-       0.33 % with the series resistors and larger memory capacitors (1.5 % at slow_hot, open).
+       figure at every corner (the row stays at slow_cold). Each of its two copies now takes its step
+       from its own held value, because the old reading moved with the solver's tolerance. With
+       integrator1 extracted it reads 1.08 % at slow_cold (open).
      - memory_settling
    * - F10
      - The quantizer inputs are not held. qp - qn follows the integrator2 state by up to 0.40 V at the
@@ -229,8 +235,9 @@ the pending list.
        node in phi1 only, so their mismatch is an input offset.
      - medium
      - 30 fixed-seed samples of D and of integrator1's input offset, each a row, and a DC budget table
-       in the datasheet. D is now mirrored once from IREF and reads -0.77 to +0.90 % (met); the offset
-       reads -1.41 to +0.34 %FS at mean -/+ 3 sigma (open).
+       in the datasheet. D is now mirrored once from IREF and reads -0.77 to +0.90 % (met). The offset
+       bench fits after the bias start-up, and integrator1 alone reads -1.30 %FS with no mismatch
+       (open).
      - dac_mismatch and int1_offset rows, 30 samples each
    * - F14
      - pin_excursion judged the peak-to-peak over both phases, but the cell samples at the end of phi1.
@@ -238,15 +245,16 @@ the pending list.
      - low
      - The row keeps its 20 mV limit and judges each pin at the phi1 sampling instants over the window.
        The phi2 swing enters memory_settling as the pin kick. The input and dump switches are now
-       24 µm by 0.13 µm PMOS: 4.6 to 14.8 mV, but 23.1 mV at slow_hot (open).
+       24 µm by 0.13 µm PMOS: 4.7 to 14.9 mV, but 24.1 mV at slow_hot with integrator1 extracted
+       (open).
      - modulator_dc
    * - F15
      - boost_peak took the largest value of every time point, so it read 1.72 V of trapezoidal ringing,
        and boost_rail looked at periods 24 to 36 with loads 32 mV lighter than the loop's.
      - low
      - Largest level from time zero with the real loads, from a gear run. Done in modulator_dc (one
-       gear run, no trapezoidal retry); the clock_phases bench of the first generator still reads
-       periods 24 to 36.
+       gear run, no trapezoidal retry), where the first generator reaches 1.652 V at slow_cold (open);
+       the clock_phases bench of the first generator still reads periods 24 to 36.
      - clock_phases, modulator_dc
    * - F16
      - Integrator1's thermal noise alone allows 51.3 dB at -6 dBFS at typ and 53.5 dB at slow_hot against
@@ -254,6 +262,6 @@ the pending list.
      - high
      - Integrator1 sized against one budget of headroom, leak, settling and noise: fold and sink currents
        as small as the track loop allows, the fold source at the largest voltage that the stack leaves,
-       the longest tau that settling allows. Open: 53.4 to 54.6 dB with the final sizing, limited by
+       the longest tau that settling allows. Open: 53.7 to 54.7 dB with integrator1 extracted, limited by
        the settling at slow_hot that a larger memory capacitor would cost.
      - int1_noise at every corner, noise at 125 C, a row of at least 57 dB

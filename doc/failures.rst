@@ -3,6 +3,54 @@ Design failures
 
 Each entry gives what failed, its cause and the fix.
 
+Rows still missed
+-----------------
+
+The table lists every transistor row that the sign-off of commit c9b8c1a is expected to miss, with
+integrator1 extracted in the models configuration, its best figure and the attempts recorded below.
+The figures are from single-bench runs of that commit's netlists (exploration runs where marked in
+the entries). dc, dc_typ, loop_stability and power_typ are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure (limit)
+     - Attempts recorded
+   * - int1_leak
+     - 1.27 % at slow_hot (1 %); 0.95 % on the schematic
+     - 13 sizings of the track loop (table below), and the layout steps of "Leak of the extracted
+       integrator1 over 1 %" (gate straps, jumpers, shields)
+   * - int1_leak_low_supply_hot
+     - 1.04 % at ff, 1.08 V, 125 C (1 %)
+     - none of its own; it moves with int1_leak at slow_hot
+   * - memory_settling
+     - 1.08 % at slow_cold (0.1 %)
+     - the sizings of the track-loop table and the dac and bias changes, whose figures were read
+       before the bench took each copy's own start (see "memory_settling read the two copies'
+       start-up")
+   * - int1_noise
+     - 53.7 to 54.7 dB (57 dB)
+     - six sizings in "Noise of integrator1 short of 57 dB"
+   * - pin_excursion
+     - 24.1 mV at slow_hot (20 mV)
+     - two input switches (4 um by 0.5 um, 24 um by 0.13 um) in "Input pins move 154 mV"; a wider one
+       was ruled out by the track-loop margin, not run
+   * - overload_recovery
+     - 8 periods at typ (20); no count at slow_hot and fast_cold, where the baseline leaves the bound,
+       and a time-step stop at slow_cold
+     - the bench's baseline check and shorter runs only; no design attempt yet on the limit cycle's
+       width, whose likely cause is the cell-current error of integrator2
+   * - int1_offset
+     - -1.30 %FS at typ with no mismatch (±0.2 %FS)
+     - pin sources 1 to 6 um long, and the fit start, in "Pin common-mode sources of integrator1" and
+       "int1_offset fitted the bias start-up"
+   * - boost_peak, boost_rail_high_supply, advance, advance_low_supply_hot
+     - 1.652 V at slow_cold (1.65 V); 1.69 V at ss, 1.32 V, -40 C; 0.26 ns and 0.28 ns (0.3 ns)
+     - three skip-regulated generators, each set aside because the whole-loop transient stopped
+       (each met its clock_phases rows, and the third read 1.986 mW on power at typ), in "Clocks
+       drew 0.72 mW" and the second and third attempts of the skip-regulated clock generator
+
 Integrators
 -----------
 
@@ -363,6 +411,53 @@ Skip-regulated clock generator, second attempt
    naming node clk or iref. The generator alone ran cleanly once its falling-edge latch was removed.
    The first generator, whose pump runs every half period, still drives the loop, so the pump's
    irregular events are the suspect. Not proven.
+
+   With the pad capacitance on clk (0.3 pF) and iref (1 pF) the second generator ran the power
+   bench at typ to its end (2.016 mW, commit 2605596 with the generator of e3a1c6e), but
+   modulator_dc at typ still stopped at 4.092 us, 2.9 ns after a falling clock edge and about 1.1 ns
+   after p2ah rose, with "trouble with node clk". In that generator the phase 2 pump half closes its
+   transfer switch at about that time. Not proven either.
+
+Skip-regulated clock generator, third attempt
+   The third generator has 116 transistors, against 171 in the first and 263 in the second. It pumps
+   in phase 1 only, decides once a period in a clocked latch that evaluates while phase 2 is high, so
+   the word is settled half a period before the plate rises, and holds it in a NOR latch, which
+   replaces the two transparent latches. The transfer switch is set by a shifter whose pull-down
+   stack needs both the early phase and the plate, so a skipped cycle never closes it, and the
+   precharge switch is driven by the p2ah predriver. The main phases end through a NAND of the early
+   phase and its RC-delayed copy. Faults met on the way, each on exploration netlists with the
+   clock_phases deck:
+
+   1. Non-overlap of 0.26 ns at fast_cold with dlygate4sd1 as the sense delay, 0.30 ns with
+      dlygate4sd2. dlygate4sd3 gives 0.42 ns.
+   2. With 0.1 pF on the comparator's sense and reference taps the rail sat at 1.61 V at ss, 1.32 V
+      and -40 C and the pump often fired in two periods in a row. With 24 fF it sat at 1.51 V. The
+      taps settle in about 11 ns with 0.1 pF, which is likely why the latch still saw the level
+      from before the pump cycle. The trip was then set again with the divider.
+   3. With a 1 pF flying capacitor driven by inv_1 the pump ran in every period at slow_cold and
+      the rail stayed near 1.1 V, because the plate did not finish its swing within the phase. The
+      capacitor is now 1.26 pF and the plate driver inv_2. At slow_cold the rail still waits near
+      0.5 V for about 0.25 us after the supply ramp, until the shifters on vddh switch, and settles
+      after about 1.35 us, so the clock_phases load step now comes at 2 us.
+
+   Open: the third generator stops the whole-loop transient too. On commit f48377a modulator_dc
+   stopped at 1.771 us at typ, 13.44 ns into the period, and at 1.357 us at slow_cold, 14.72 ns into
+   the period, both with "trouble with node clk". Both times are at the start of phase 2, where the
+   rail latch starts to evaluate and the precharge gate falls. The same netlist ran 2.6 us alone with
+   the loop's solver settings (KLU, reltol 1e-3) and its clock source with 0.32 pF on clk, without a
+   stop. With 0.1 pF on the pump well and 24 fF on each latch output (commit f547afd) modulator_dc
+   at typ ran to its end (+1.39 %FS, loop leak 1.24 %, pin excursion 10 mV, boosted peak 1.418 V,
+   1633 s of CPU) and power at typ read 1.986 mW, but the slow_cold run got to 3.530 us and stopped
+   14.69 ns into the period, again at the start of phase 2, in a period in which the pump had not
+   fired.
+
+   ngspice's convergence test names the first node, in the order in which the deck creates them,
+   that has not converged, and clk is the first node that no source holds. In the second half of
+   the period clk sits at 0 V, where its tolerance is vntol (1 uV) alone, so the name says only that
+   Newton did not settle to that level. The four stops whose time is known (one of the second
+   generator, three of the third) all came while clk was low. The likely trigger is the latch
+   decision at the start of phase 2. A latch that decides while clk is high, with its word moved
+   into the plate gate during phase 2, is the next thing to try.
 
 DAC current 4.2 % high
    The tail transistors sat at about 0.65 V of drain voltage against 0.5 V at the reference. A cascoded

@@ -203,6 +203,16 @@ class Sheet:
         for upper, lower in zip(names, names[1:]):
             self.wire((upper, ends[self.placed[upper][0]][1]), (lower, ends[self.placed[lower][0]][0]))
 
+    def column(self, source, cascode, sink):
+        """PMOS source and cascode over an NMOS sink, drains joined."""
+        self.tie(source, VDD)
+        self.stack(source, cascode)
+        self.tie(cascode)
+        self.wire((cascode, "d"), (sink, "d"))
+        self.tie(sink, VSS)
+        for name in (source, cascode, sink):
+            self.gate(name)
+
     def label(self, net, x, y=None, right=False, wire=False):
         if y is None:
             (x, y), turn = x, False
@@ -374,14 +384,7 @@ def side(sh, side, x):
     sh.put(f"MDS{side}", x, LOW, note=(30, 45))
     sh.put(f"CD{side}", x + 140, 520, note=(10, 50), width=16)
     sh.put(f"MD{side}", x + 300, LOW, note=(30, 45))
-    sh.tie(f"MDF{side}", VDD)
-    sh.stack(f"MDF{side}", f"MDC{side}")
-    sh.tie(f"MDC{side}")
-    sh.wire((f"MDC{side}", "d"), (f"MDS{side}", "d"))
-    sh.tie(f"MDS{side}", VSS)
-    sh.gate(f"MDF{side}")
-    sh.gate(f"MDC{side}")
-    sh.gate(f"MDS{side}")
+    sh.column(f"MDF{side}", f"MDC{side}", f"MDS{side}")
     sh.wire((x + 20, 420), (x + 240, 420), (x + 240, LOW), (f"MD{side}", "g"))
     sh.wire((x + 140, 420), (f"CD{side}", "p"))
     sh.wire((f"CD{side}", "m"), (x + 140, VSS))
@@ -413,14 +416,7 @@ def side(sh, side, x):
     sh.put(f"MF{side}", x, 100, width=26)
     sh.put(f"MC{side}", x, 220, width=26)
     sh.put(f"MK{side}", x, LOW, note=(-30, 45), width=26)
-    sh.tie(f"MF{side}", VDD)
-    sh.stack(f"MF{side}", f"MC{side}")
-    sh.tie(f"MC{side}")
-    sh.wire((f"MC{side}", "d"), (f"MK{side}", "d"))
-    sh.tie(f"MK{side}", VSS)
-    sh.gate(f"MF{side}")
-    sh.gate(f"MC{side}")
-    sh.gate(f"MK{side}")
+    sh.column(f"MF{side}", f"MC{side}", f"MK{side}")
     sh.label(f"fold_{side}", x + 20, FOLD, wire=True)
     sh.label(f"high_{side}", x + 20, 320, wire=True)
 
