@@ -193,9 +193,10 @@ the pending list.
      - At slow_cold the state already spans -0.73 D to 2.79 D before the overload, outside the fixed
        bound, so the 38 periods measure the ordinary limit cycle. The post never checked the baseline.
      - medium
-     - The post prints the baseline excursion and fails when the baseline is out of the bound. With
-       integrator1 extracted the baseline is out at slow_hot and fast_cold, and the slow_cold run stops
-       on a time step (open); typ recovers in 8 periods.
+     - The post prints the baseline excursion and fails when the baseline is out of the bound. The
+       baseline starts at period 25, after the loop has rung out of its start-up. With integrator1
+       extracted the loop recovers in 0 to 8 periods at typ, slow_hot and fast_cold, and the slow_cold
+       run stops on a time step (open).
      - overload at every corner
    * - F9
      - The differential track-loop crossover is 50 to 56 MHz at slow_hot against 99 to 110 MHz at

@@ -37,10 +37,9 @@ the entries). dc, dc_typ, loop_stability and power_typ are met.
      - two input switches (4 um by 0.5 um, 24 um by 0.13 um) in "Input pins move 154 mV"; a wider one
        was ruled out by the track-loop margin, not run
    * - overload_recovery
-     - 8 periods at typ (20); no count at slow_hot and fast_cold, where the baseline leaves the bound,
-       and a time-step stop at slow_cold
-     - the bench's baseline check and shorter runs only; no design attempt yet on the limit cycle's
-       width, whose likely cause is the cell-current error of integrator2
+     - 0 to 8 periods at typ, slow_hot and fast_cold (20); a time-step stop at 331 ns at slow_cold
+     - none on the stop; see "Overload baseline held the start-up" and "Time step stopped at
+       slow_cold"
    * - int1_offset
      - -1.30 %FS at typ with no mismatch (±0.2 %FS)
      - pin sources 1 to 6 um long, and the fit start, in "Pin common-mode sources of integrator1" and
@@ -648,3 +647,12 @@ memory_settling read the two copies' start-up
    the netlists of commit c7a3b3e), so the figure no longer rests on the solver, and the row at
    slow_cold is missed by a wide margin on the extracted integrator1. The schematic figures of earlier
    runs (0.33 % at slow_cold in the run of commit d4858eb) were read the old way.
+
+Overload baseline held the start-up
+   The overload bench judged the limit cycle before the overload from period 20, but with the 1 pF
+   reference pin the loop rings out of its start-up until about period 25 (u1 at -1.8 D in period 20
+   at fast_cold). With integrator1 extracted the baseline then read -1.76 D to 2.39 D at fast_cold and
+   -1.22 D to 2.85 D at slow_hot, outside the bound, and the post refused the count. From period 25
+   the same runs read -0.03 D to 1.87 D and -0.83 D to 2.11 D, and recover in 7 and 0 periods (typ 8),
+   so the baseline now starts there. The slow_cold run stops on a time step at 331 ns with ngspice
+   naming node clk, as the whole-loop runs of the first integrators did.
