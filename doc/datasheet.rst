@@ -64,8 +64,9 @@ Blocks
 Characteristics
 ---------------
 
-Figures are from the sign-off in the run of .ci/run on a clean clone of commit d4858eb, 20 December
-2026, on the schematics (transistors, estimated wire loads). The least and greatest figure are over
+Figures are from the sign-off in the run of .ci/run on a clean clone of commit 91cc0a6, 20 December
+2026. Benches that hold integrator1 simulate its extracted netlist, and the other blocks are
+schematics with estimated wire loads. The least and greatest figure are over
 typ, slow_hot, slow_cold and fast_cold unless a condition is given. The table of every row at every
 corner is in the README.
 
@@ -79,24 +80,24 @@ corner is in the README.
      - Limit
    * - DC error at +0.5 FS, corrected and sinc2-averaged over 200 periods
      - typ
-     - +0.83 %FS
-     - +0.83 %FS
+     - -0.30 %FS
+     - -0.30 %FS
      - ±2 %FS
    * - DC error at +0.5 FS
      - all corners
-     - +0.04 %FS (slow_hot)
-     - +2.20 %FS (slow_cold)
-     - ±2 %FS, not met
+     - -1.41 %FS (slow_hot)
+     - +0.68 %FS (slow_cold)
+     - ±2 %FS
    * - First-integrator leak, int1_leak bench
      - all corners
-     - 0.32 %
-     - 0.95 %
-     - 1 %
+     - 0.56 %
+     - 1.27 % (slow_hot)
+     - 1 %, not met
    * - Supply power
      - typ, +0.5 FS
-     - 2.505 mW
-     - 2.505 mW
-     - 2.5 mW, not met
+     - 2.496 mW
+     - 2.496 mW
+     - 2.5 mW
    * - Quantizer DNL, mean + 3 sigma of 30 mismatch samples
      - typ
      - 0.36 LSB
@@ -104,33 +105,33 @@ corner is in the README.
      - 0.5 LSB
    * - Memory-cell error after a 20 µA step with the dac step
      - slow_cold
-     - 0.33 %
-     - 0.33 %
+     - 1.08 %
+     - 1.08 %
      - 0.1 %, not met
    * - Overload recovery after 1.2 FS
-     - typ, slow_cold, fast_cold
+     - typ, slow_hot, fast_cold
      - 0 periods
-     - 14 periods
-     - 20 periods, no figure at slow_hot
+     - 8 periods
+     - 20 periods, no figure at slow_cold (time-step stop)
    * - Least phase margin of the track, common-mode and dump loops
      - all corners
-     - 65.3 deg
-     - 72.6 deg
+     - 62.2 deg
+     - 69.5 deg
      - 60 deg
    * - Noise-limited SNR of integrator1 at -6 dBFS, noise at 125 C (estimate from .noise)
      - all corners
-     - 53.4 dB
-     - 54.6 dB
+     - 53.7 dB
+     - 54.7 dB
      - 57 dB, not met
    * - Boosted phase level in the whole modulator
      - all corners
      - 1.50 V
-     - 1.65 V
-     - 1.65 V
+     - 1.652 V (slow_cold)
+     - 1.65 V, not met
    * - Input pin movement at the phi1 sampling instants
      - all corners
-     - 4.6 mV
-     - 23.1 mV (slow_hot)
+     - 4.7 mV
+     - 24.1 mV (slow_hot)
      - 20 mV, not met
    * - DAC current against 25 µA
      - all corners
@@ -158,25 +159,29 @@ pins. The budget and the figures, each with the commit of its run, are:
      - Figure
    * - Leak of integrator1 in the loop
      - 0.5 %FS (1 %FS at the leak row)
-     - -0.86 % at typ, which reads +0.86 %FS; -1.57 % at slow_cold, +1.09 % at slow_hot (loop_leak_pct, commit 64e0298)
+     - -0.71 % (cell a) and -1.09 % (cell b) at typ, which read about +0.9 %FS; -1.53 % and
+       -2.04 % at slow_cold, +1.99 % and -0.38 % at slow_hot, -0.65 % and -0.84 % at fast_cold
+       (loop_leak_a_pct and loop_leak_b_pct of modulator_dc, sign-off of commit 91cc0a6)
    * - D against IREF
      - 0.5 %FS
      - +0.10 % at typ, which reads +0.05 %FS; -0.77 to +0.90 % at mean -/+ 3 sigma of mismatch
        (dac_mismatch, commit 9853ff5)
    * - Input offset
      - 0.2 %FS
-     - -0.50 %FS at typ; -1.41 to +0.34 %FS at mean -/+ 3 sigma of mismatch (int1_offset,
-       commit 3db8b87)
+     - -1.30 %FS at typ with no mismatch (a nominal int1_offset run on the netlists of commit
+       c7a3b3e); -2.17 to -0.37 %FS at mean -/+ 3 sigma of mismatch (int1_offset, sign-off of
+       commit 91cc0a6)
    * - 1 MOhm source at the pins
      - 0.1 %FS
-     - not measured apart; the pins move 93 to 388 mV at the sampling instants (pin_excursion, commit 64e0298)
+     - not measured apart; the pins move 4.7 to 24.1 mV at the sampling instants (pin_excursion,
+       sign-off of commit 91cc0a6)
    * - sinc2 average over 200 periods
      - 0.05 %FS
      - not measured apart
    * - Total
      - 1.35 %FS (1.85 %FS at the leak row)
-     - +1.13 %FS at typ, -5.35 to +2.20 %FS over the corners (modulator_dc, commit 64e0298, before
-       the bias cell and the dac were changed)
+     - -0.30 %FS at typ, -1.41 to +0.68 %FS over the corners (modulator_dc, sign-off of commit
+       91cc0a6), where a loop leak of about +1 %FS and the offset of about -1.3 %FS largely cancel
 
 D is mirrored once. The dac's 50 µA tail is five copies of the bias cell's IREF reference unit,
 an NMOS of 4.24 µm by 2.12 µm over 30 kΩ of rppd, and the reference gate reaches the dac on
@@ -214,8 +219,8 @@ the row has little margin. The transistor of the single reference unit dominates
 .. figure:: plots/modulator_dc_typ.png
 
    Quantizer codes and the running sinc2 estimate of the corrected output at +0.5 FS (10 µA), typ,
-   from a modulator_dc run at typ on the netlists of commit 64e0298 (made by doc/plots.py from its
-   raw file).
+   from the modulator_dc run at typ of the sign-off of commit 91cc0a6, with integrator1 extracted
+   (made by doc/plots.py from its raw file).
 
 Layout of integrator1
 ---------------------
@@ -260,7 +265,8 @@ pair of the two sides (fold, high, dump, dump gate, copy, output and input) and 
 is bounded by supply shield tracks, so that both sides see the same neighbours.
 
 The figures below are from `signoff run` of the integrator1 configuration at commit c12fd8f, 20
-December 2026 (DRC, LVS, extraction and int1_leak). The int1_leak bench finds the memory fingers by
+December 2026 (DRC, LVS, extraction and int1_leak), and the sign-off of commit 91cc0a6 read the same
+figures in both configurations. The int1_leak bench finds the memory fingers by
 the nets they join, so it runs on the extracted integrator1. integrator2 and the clock generator are
 schematics in both columns; the schematic column is the sign-off run of commit a5510ac.
 

@@ -237,8 +237,8 @@ the pending list.
      - medium
      - 30 fixed-seed samples of D and of integrator1's input offset, each a row, and a DC budget table
        in the datasheet. D is now mirrored once from IREF and reads -0.77 to +0.90 % (met). The offset
-       bench fits after the bias start-up, and integrator1 alone reads -1.30 %FS with no mismatch
-       (open).
+       bench fits after the bias start-up, and reads -2.17 to -0.37 %FS at mean -/+ 3 sigma of 30
+       samples, -1.30 %FS with no mismatch (open).
      - dac_mismatch and int1_offset rows, 30 samples each
    * - F14
      - pin_excursion judged the peak-to-peak over both phases, but the cell samples at the end of phi1.

@@ -6,10 +6,9 @@ Each entry gives what failed, its cause and the fix.
 Rows still missed
 -----------------
 
-The table lists every transistor row that the sign-off of commit c9b8c1a is expected to miss, with
-integrator1 extracted in the models configuration, its best figure and the attempts recorded below.
-The figures are from single-bench runs of that commit's netlists (exploration runs where marked in
-the entries). dc, dc_typ, loop_stability and power_typ are met.
+The table lists every transistor row that the sign-off of commit 91cc0a6 misses, with integrator1
+extracted in the models configuration, its best figure and the attempts recorded below. dc, dc_typ,
+loop_stability and power_typ are met there.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +40,7 @@ the entries). dc, dc_typ, loop_stability and power_typ are met.
      - none on the stop; see "Overload baseline held the start-up" and "Time step stopped at
        slow_cold"
    * - int1_offset
-     - -1.30 %FS at typ with no mismatch (±0.2 %FS)
+     - -2.17 to -0.37 %FS at mean -/+ 3 sigma of 30 samples, -1.30 %FS with no mismatch (±0.2 %FS)
      - pin sources 1 to 6 um long, and the fit start, in "Pin common-mode sources of integrator1" and
        "int1_offset fitted the bias start-up"
    * - boost_peak, boost_rail_high_supply, advance, advance_low_supply_hot
@@ -628,13 +627,16 @@ Sign-off run of 62 minutes on 8 cores
 
    The extracted integrator1 has 166 transistors against the schematic's 50 multi-finger devices,
    and the benches that hold it took about 30 % longer at typ (int1_leak 239 s against 183 s,
-   power 479 s against 364 s, with other runs sharing the machine).
+   power 479 s against 364 s, with other runs sharing the machine). Open: the clean-clone sign-off
+   of commit 91cc0a6, with integrator1 extracted, took 64 minutes on 8 cores (475 CPU-minutes), and
+   modulator_dc alone took 2300 to 2824 s a corner. A leaner clock generator (the third attempt has
+   116 transistors) is the largest cut left in the circuit.
 
 int1_offset fitted the bias start-up
    With the 1 pF reference pin, integrator1's cells reach their current about 14 periods after the
    supply ramp, and the bench fitted its offset from period 8. The fit now starts at period 16 over
    20 periods of a 36-period Thue-Morse pattern. At typ with no mismatch it reads -1.30 %FS with a
-   fitted leak of -0.64 % (extracted integrator1, commit c7a3b3e), so the systematic offset alone
+   fitted leak of -0.64 % (extracted integrator1, netlists of commit c7a3b3e at reltol 1e-3), so the systematic offset alone
    misses the ±0.2 %FS row.
 
 memory_settling read the two copies' start-up

@@ -31,28 +31,29 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 ## Results
 
 The table was written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the run of
-`.ci/run` on a clean clone of commit d4858eb on 20 December 2026 (SIGNOFF OPEN for both configurations, 62
-minutes on 8 cores), on the schematics of every block (transistors with estimated wire loads). The limits are in
+`.ci/run` on a clean clone of commit 91cc0a6 on 20 December 2026 (SIGNOFF OPEN for both configurations,
+64 minutes on 8 cores, 475 CPU-minutes). Benches that hold integrator1 simulate its extracted netlist,
+and the other blocks are schematics with estimated wire loads. The limits are in
 `signoff/ullsi.limits.toml` and `signoff/ullsi.toml`. A row that misses its limit is listed in
 `signoff/pending` with its reason, and CI prints that list.
 
 | Row | Unit | typ | slow_hot | slow_cold | fast_cold | Mismatch | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_typ | %FS | 0.825 |  |  |  |  | schematic |
-| dc | %FS | 0.825 | 0.0375 | 2.2 | 0.1625 |  | schematic |
-| int1_leak | % | 0.3419 | 0.9485 | 0.9246 | 0.3162 |  | schematic |
-| int1_leak_stretch | % | 0.3419 | 0.9485 | 0.9246 | 0.3162 |  | schematic |
-| memory_settling | % |  |  | 0.3297 |  |  | schematic |
+| dc_typ | %FS | -0.3 |  |  |  |  | integrator1 extracted, the rest schematic |
+| dc | %FS | -0.3 | -1.413 | 0.675 | -1.2 |  | integrator1 extracted, the rest schematic |
+| int1_leak | % | 0.5585 | 1.274 | 0.9725 | 0.7104 |  | integrator1 extracted, the rest schematic |
+| int1_leak_stretch | % | 0.5585 | 1.274 | 0.9725 | 0.7104 |  | integrator1 extracted, the rest schematic |
+| memory_settling | % |  |  | 1.082 |  |  | integrator1 extracted, the rest schematic |
 | quantizer_dnl | LSB |  |  |  |  | typ, 3sigma of 30 samples: -0.05114 to 0.3562 | schematic |
-| power_typ | mW | 2.505 |  |  |  |  | schematic |
-| loop_stability | deg | 69.19 to 93.79 | 72.64 to 93.35 | 65.31 to 97.36 | 65.51 to 92.38 |  | schematic |
-| int1_noise | dB |  |  |  |  | typ temp=125: 54; slow_hot temp=125: 54.56; slow_cold temp=125: 54.56; fast_cold temp=125: 53.44 | schematic |
-| memory_settling_every_corner | % | 0.2868 | 1.515 | 0.3297 | 0.3042 |  | schematic |
-| boost_peak | V | 1.579 | 1.564 | 1.649 | 1.502 |  | schematic |
-| pin_excursion | mV | 9.428 | 23.05 | 14.75 | 4.615 |  | schematic |
+| power_typ | mW | 2.496 |  |  |  |  | integrator1 extracted, the rest schematic |
+| loop_stability | deg | 66.21 to 93.79 | 69.46 to 93.35 | 62.21 to 97.36 | 62.79 to 92.38 |  | integrator1 extracted, the rest schematic |
+| int1_noise | dB |  |  |  |  | typ temp=125: 54.2; slow_hot temp=125: 54.74; slow_cold temp=125: 54.74; fast_cold temp=125: 53.66 | integrator1 extracted, the rest schematic |
+| memory_settling_every_corner | % | 0.8142 | 2.32 | 1.082 | 0.1604 |  | integrator1 extracted, the rest schematic |
+| boost_peak | V | 1.581 | 1.567 | 1.652 | 1.504 |  | integrator1 extracted, the rest schematic |
+| pin_excursion | mV | 9.591 | 24.15 | 14.92 | 4.721 |  | integrator1 extracted, the rest schematic |
 | boost_rail | V | 1.545 | 1.506 | 1.601 | 1.484 |  | schematic |
 | boost_rail_high_supply | V |  |  |  |  | slow_cold vdd=1.32: 1.69 | schematic |
-| int1_leak_low_supply_hot | % |  |  |  |  | fast_cold temp=125 vdd=1.08: 1.066 | schematic |
+| int1_leak_low_supply_hot | % |  |  |  |  | fast_cold temp=125 vdd=1.08: 1.042 | integrator1 extracted, the rest schematic |
 | advance_low_supply_hot | ns |  |  |  |  | fast_cold temp=125 vdd=1.08: 0.2831 | schematic |
 | nonoverlap | ns | 0.739 | 1.207 | 1.267 | 0.461 |  | schematic |
 | advance | ns | 0.3176 | 0.3859 | 0.4089 | 0.2602 |  | schematic |
@@ -60,20 +61,20 @@ minutes on 8 cores), on the schematics of every block (transistors with estimate
 | quantizer_bubbles | codes | 0 | 0 | 0 | 0 |  | schematic |
 | quantizer_direction | thresholds | 0 | 0 | 0 | 0 |  | schematic |
 | quantizer_input_hold | mV | 2.806 | 2.836 | 3.058 | 3.028 |  | schematic |
-| comparator_margin | ns | 0.478 | 0.6663 | 0.5559 | 0.3224 |  | schematic |
-| comparator_drift | %/ns | 0.01954 | 0.1914 | 0.05593 | 0.0187 |  | schematic |
-| comparator_decision | ns |  |  | 1.017 |  |  | schematic |
-| comparator_kickback | % | 0.4809 | 0.4635 | 0.479 | 0.6397 |  | schematic |
+| comparator_margin | ns | 0.4787 | 0.6685 | 0.5569 | 0.3231 |  | schematic |
+| comparator_drift | %/ns | 0.01668 | 0.1846 | 0.05252 | 0.01686 |  | schematic |
+| comparator_decision | ns |  |  | 1.015 |  |  | schematic |
+| comparator_kickback | % | 0.4741 | 0.4576 | 0.4758 | 0.6312 |  | schematic |
 | dac_accuracy | % | 0.1049 | -0.4593 | -0.3059 | 0.2854 |  | schematic |
 | dac_mismatch | % |  |  |  |  | typ, 3sigma of 30 samples: -0.7683 to 0.9042 | schematic |
-| int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: 0.5564 to 5.127 | schematic |
+| int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: -2.174 to -0.3714 | integrator1 extracted, the rest schematic |
 | dac_switching | ns | 0.4693 | 0.5242 | 0.5243 | 0.4624 |  | schematic |
 
-A blank cell is a corner that the row does not name. overload_recovery is missing from the table, because one of its
-runs gave no figure: 8 periods at typ, 14 at slow_cold and 0 at fast_cold, and at slow_hot the limit
-cycle before the overload already lies outside the fixed bound, so the post refuses the count. int1_noise runs at 125 C at
-every corner. The two rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners
-(doc/crossed_corners.rst).
+A blank cell is a corner that the row does not name. overload_recovery is missing from the table,
+because its slow_cold run stopped on a time step at 331 ns (ngspice names node clk). It read 8
+periods at typ, 0 at slow_hot and 7 at fast_cold. int1_noise runs at 125 C at every corner. The two
+rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners (doc/crossed_corners.rst).
+The longest bench is modulator_dc at slow_cold, 2824 s of CPU on one thread.
 
 integrator1 is drawn (layout/integrator1.py), DRC and LVS clean, and every bench that holds it
 simulates its extracted netlist: the models configuration carries its layout, and the Netlist column
