@@ -160,12 +160,77 @@ echo "snr_db = $&snr"
 .end
 """
 
-PATH = "xi1"
+INTEGRATOR2_CIRCUIT = """\
+.param vboost=1.5
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* bias, ideal 10 uA references
+ibn2 vdd ibn2 10u
+rbn2 vdd ibn2 100meg
+ibp2 ibp2 0 10u
+rbp2 ibp2 0 100meg
+
+* phases frozen in phi2, when integrator2's cell a tracks
+vp1 p1s 0 0
+vp1b p1bs 0 {vdd}
+vp2 p2s 0 {vdd}
+vp2b p2bs 0 0
+vp1a p1as 0 0
+vp1ab p1abs 0 {vdd}
+vp2a p2as 0 {vdd}
+vp2ab p2abs 0 0
+vp1ah p1ahs 0 0
+vp2ah p2ahs 0 {vboost}
+rp1 p1s p1 50
+rp1b p1bs p1b 50
+rp2 p2s p2 50
+rp2b p2bs p2b 50
+rp1a p1as p1a 50
+rp1ab p1abs p1ab 50
+rp2a p2as p2a 50
+rp2ab p2abs p2ab 50
+rp1ah p1ahs p1ah 50
+rp2ah p2ahs p2ah 50
+
+* input: integrator1's held copy (a quarter of J1) and the dac's 12.5 uA, each a side, drawn
+* from the pins by noiseless sinks with the link wiring
+iinp 0 l2p dc 0 ac 1
+icopyp l2p 0 25u
+icopyn l2n 0 25u
+id2p l2p 0 12.5u
+id2n l2n 0 12.5u
+cl2p l2p 0 20f
+cl2n l2n 0 20f
+
+xi2 vdd vss l2p l2n q2p q2n ibn2 ibp2 p1 p1b p2 p2b p1a p1ab p2a p2ab p1ah p2ah integrator2
+
+* cell b holds state zero: its gate follows cell a's at DC through 1 H, open at the
+* frequencies that count
+eholdp holdp 0 xi2.gate_a_p 0 1
+lholdp holdp xi2.gate_b_p 1
+eholdn holdn 0 xi2.gate_a_n 0 1
+lholdn holdn xi2.gate_b_n 1
+
+* quantizer inputs at their comparison level
+vq2p q2p 0 0.7
+vq2n q2n 0 0.7
+
+* held voltage, as for integrator1
+eheldg heldg 0 xi2.gate_a_p xi2.gate_a_n 0.5
+eheldc held heldg xi2.cap_a_p xi2.cap_a_n 0.5
+rheld held 0 1g
+
+"""
+
+# cell under test: the circuit around it and its instance
+DUTS = {"integrator1": (CIRCUIT, "xi1"), "integrator2": (INTEGRATOR2_CIRCUIT, "xi2")}
 PER_LINE = 12
 
 
-def group_sum(name, devices):
-    vectors = [v for v in (device.noise(PATH) for device in devices) if v]
+def group_sum(name, devices, path):
+    vectors = [v for v in (device.noise(path) for device in devices) if v]
     lines = [f"let {name} = 0"]
     for k in range(0, len(vectors), PER_LINE):
         lines += ["foreach d " + " ".join(vectors[k:k + PER_LINE]),
@@ -174,19 +239,25 @@ def group_sum(name, devices):
     return "\n".join(lines)
 
 
-def deck(header, netlist):
-    cell = Cell.read(netlist, "integrator1")
+def deck(header, netlist, dut="integrator1", temp=None):
+    """The .noise deck of one integrator; temp, when given, overrides the corner's temperature."""
+    circuit, path = DUTS[dut]
+    cell = Cell.read(netlist, dut)
     memory = cell.memory("a", "p")
 
-    gm = " + ".join(f"@{f.device.probe(PATH)}[gm]" for f in memory)
-    gate = " + ".join(f"@{f.device.probe(PATH)}[cgg]" for f in memory + cell.copy("p"))
-    plate = " + ".join(f"@{d.probe(PATH)}[capacitance]" for d in cell.capacitor("cap_a_p"))
+    gm = " + ".join(f"@{f.device.probe(path)}[gm]" for f in memory)
+    gate = " + ".join(f"@{f.device.probe(path)}[cgg]" for f in memory + cell.copy("p"))
+    plate = " + ".join(f"@{d.probe(path)}[capacitance]" for d in cell.capacitor("cap_a_p"))
     groups = cell.noise_groups()
-    sums = "\n".join(group_sum(name, groups[name]) for name in ("fold", "sink", "memory", "other"))
+    sums = "\n".join(group_sum(name, groups[name], path) for name in ("fold", "sink", "memory", "other"))
 
     control = CONTROL.replace("<<gm>>", gm).replace("<<gate_c>>", gate).replace("<<plate_c>>", plate)
     control = control.replace("<<groups>>", sums)
-    return "\n".join([TITLE, f".include {header}", f".include {netlist}", CIRCUIT + control])
+    title = TITLE if dut == "integrator1" else TITLE.replace("integrator1, static phi1", "integrator2, static phi2")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines + [circuit + control])
 
 
 def main():

@@ -1,9 +1,10 @@
 """Whole modulator at +0.5 FS: corrected, sinc2-averaged DC error and the loop's own figures."""
+import os
 import sys
 
 import numpy as np
 
-from ullsi import measure, modbench
+from ullsi import blocks, measure, model, modbench
 
 STARTUP = 25
 SETTLE = 20
@@ -45,9 +46,10 @@ def main():
     leak_a, _, _ = measure.fit_leak(held_a[first:], decision[first:])
     leak_b, _, _ = measure.fit_leak(held_b[first + 1:], decision[first:-1])
 
+    error = measure.dc_error_pct_fs(estimate, INPUT_UA)
     print(f"estimate_ua = {estimate:.5f}")
     print(f"mean_code = {code[-WINDOW:].mean():.4f}")
-    print(f"error_pct_fs = {measure.dc_error_pct_fs(estimate, INPUT_UA):.4f}")
+    print(f"error_pct_fs = {error:.4f}")
     print(f"loop_leak_pct = {100 * max(abs(leak_a), abs(leak_b)):.4f}")
     print(f"loop_leak_a_pct = {100 * leak_a:.4f}")
     print(f"loop_leak_b_pct = {100 * leak_b:.4f}")
@@ -60,6 +62,18 @@ def main():
     print(f"pin_excursion_mv = {1e3 * excursion:.3f}")
     print(f"boost_peak_v = {boost:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+
+    # the model from this corner's block benches; noise and the current-dependent settling
+    # average out over the window, so the DC run leaves them out
+    data, figures = blocks.parameters(workdir, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"),
+                                      with_noise=False, with_settling=False)
+    blocks.write(workdir / "parameters.json", data)
+    dc = model.dc_run(model.load_parameters(workdir / "parameters.json"), input_ua=INPUT_UA, noise=False)
+    print(f"model_error_pct_fs = {dc['error_pct_fs']:.4f}")
+    print(f"model_diff_pct_fs = {dc['error_pct_fs'] - error:.4f}")
+    print(f"model_pole1 = {figures['pole1']:.5f}")
+    print(f"model_offset1_pct_fs = {100 * figures['offset1'] * measure.D_UA / measure.FULL_SCALE_UA:.4f}")
+    print(f"model_cpu_s = {figures['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 """Whole-modulator transient runs in ngspice, and the codes read back from them."""
+import importlib.util
 import os
 import re
 import resource
@@ -28,6 +29,17 @@ SPICE_LEVELS = ["spice/wireload.spice", "spice/quantizer.spice", "spice/ullsi.sp
 
 def root():
     return Path(__file__).resolve().parent.parent
+
+
+def bench_module(name):
+    """A bench script of benches/, loaded as a module for its deck builder."""
+    path = root() / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    if spec is None:
+        raise OSError(f"no bench {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def pwl(points):
