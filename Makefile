@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem/home
 
 .PHONY: all setup netlists layout test pytest signoff crossed clean
 
-all: setup netlists
+all: setup netlists layout
 	signoff sim signoff/ullsi.toml modulator_dc --corner typ
 
 setup: build/.setup
@@ -49,9 +49,10 @@ signoff: setup netlists layout
 
 # crossed corners beside the sign-off's four, one short bench a block; outside CI
 CROSSED_BENCHES := int1_leak quantizer_dc comparator_timing dac_settling clock_phases
+CROSSED_JOBS ?= 4
 
-crossed: setup netlists
-	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --out build/crossed -j 4 \
+crossed: setup netlists layout
+	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --out build/crossed -j $(CROSSED_JOBS) \
 	    --corner ss_high_supply_cold,ff_low_supply_hot,tt_passives_wcs,tt_passives_bcs
 
 clean:
