@@ -41,16 +41,18 @@ def read_hex(path, bits):
     return values
 
 
-def run(command, folder):
+def run(command, folder, log):
+    """Runs a tool and keeps its output in a log in the run folder."""
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError as error:
         raise BenchError(f"cannot start {command[0]}: {error}") from error
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s") from error
-    sys.stderr.write(result.stdout + result.stderr)
+    # kept out of the bench's output, where the testbench's lines would count as figures
+    (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}")
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {folder / log}")
     return result.stdout
 
 
@@ -68,8 +70,8 @@ def simulate(folder, therm):
     observed = folder / "ec_w_rtl.txt"
     observed.unlink(missing_ok=True)
 
-    run(["iverilog", "-g2012", "-o", "ec_bench.vvp", *map(str, SOURCES)], folder)
-    log = run(["vvp", "-n", "ec_bench.vvp", f"+record={record}", f"+out={observed}"], folder)
+    run(["iverilog", "-g2012", "-o", "ec_bench.vvp", *map(str, SOURCES)], folder, "iverilog.log")
+    log = run(["vvp", "-n", "ec_bench.vvp", f"+record={record}", f"+out={observed}"], folder, "vvp.log")
     if "ec_bench_tb done" not in log:
         raise BenchError("the testbench did not finish")
     if not observed.is_file():

@@ -12,16 +12,18 @@ CHECKS = 102
 TIMEOUT_S = 120
 
 
-def run(command, folder):
+def run(command, folder, log):
+    """Runs a tool and keeps its output in a log in the run folder."""
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError as error:
         raise RuntimeError(f"cannot start {command[0]}: {error}") from error
     except subprocess.TimeoutExpired as error:
         raise RuntimeError(f"{command[0]} timed out after {TIMEOUT_S} s") from error
-    sys.stderr.write(result.stdout + result.stderr)
+    # kept out of the bench's output, where the testbench's lines would count as figures
+    (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"{command[0]} exited with {result.returncode}")
+        raise RuntimeError(f"{command[0]} exited with {result.returncode}, see {folder / log}")
     return result.stdout
 
 
@@ -44,8 +46,8 @@ def main():
         for source in SOURCES:
             if not source.is_file():
                 raise RuntimeError(f"missing file {source}")
-        run(["iverilog", "-g2012", "-o", "ec_reset.vvp", *map(str, SOURCES)], folder)
-        log = run(["vvp", "-n", "ec_reset.vvp"], folder)
+        run(["iverilog", "-g2012", "-o", "ec_reset.vvp", *map(str, SOURCES)], Path(folder), "iverilog.log")
+        log = run(["vvp", "-n", "ec_reset.vvp"], Path(folder), "vvp.log")
         checks = figure(log, "checks")
         if checks != CHECKS:
             raise RuntimeError(f"the testbench made {checks} checks, expected {CHECKS}")
