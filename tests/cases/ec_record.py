@@ -74,9 +74,9 @@ def record():
     # random bits, bubbles included, because the code is the count of ones
     rng = np.random.default_rng(SEED)
     rest = SAMPLES - len(loop) - len(every_window)
-    random = rng.integers(0, 1 << (ec.LEVELS - 1), rest)
+    random_words = rng.integers(0, 1 << (ec.LEVELS - 1), rest)
 
-    return np.concatenate((loop, every_window, random)).astype(int)
+    return np.concatenate((loop, every_window, random_words)).astype(int)
 
 
 def therm_rows(words):
