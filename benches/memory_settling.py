@@ -89,6 +89,7 @@ set num_threads=1
 save vdd p1ah q1ah
 <<saves>>
 run
+write memory_settling.raw
 let per = 24.414e-9
 let tstep = 16*per
 let tprev = tstep - per

@@ -63,10 +63,10 @@ def main():
     print(f"boost_peak_v = {boost:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
-    # the model from this corner's block benches; noise and the current-dependent settling
-    # average out over the window, so the DC run leaves them out
+    # the model from this corner's block benches, without its sampled noise, because the
+    # transistor transient above is noiseless
     data, figures = blocks.parameters(workdir, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"),
-                                      with_noise=False, with_settling=False)
+                                      with_noise=False)
     blocks.write(workdir / "parameters.json", data)
     dc = model.dc_run(model.load_parameters(workdir / "parameters.json"), input_ua=INPUT_UA, noise=False)
     print(f"model_error_pct_fs = {dc['error_pct_fs']:.4f}")

@@ -38,9 +38,9 @@ cload4 therm4 0 10f
 cload5 therm5 0 10f
 cload6 therm6 0 10f
 
-* the whole loop runs with KLU from a power-up (KLU cannot find the operating point) at
-* reltol 1e-3, as the modulator_dc bench does
-.option reltol=1e-3 klu
+* the whole loop runs from a power-up at reltol 1e-3, as the modulator_dc bench does, but on
+* the default sparse solver: with KLU the slow_cold run stopped on a time step at 331 ns
+.option reltol=1e-3
 
 """
 
@@ -93,7 +93,7 @@ def main():
     integrators = modbench.integrators(netlist)
     path = workdir / "overload.sp"
     path.write_text(deck(header, netlist, integrators))
-    modbench.run_ngspice(path, workdir)
+    cpu = modbench.run_ngspice(path, workdir)
     v = modbench.load(workdir / "overload.raw")
 
     k = np.arange(PERIODS)
@@ -113,6 +113,7 @@ def main():
     print(f"u1_mean_before_d = {baseline.mean():.4f}")
     print(f"u1_peak_overload_d = {u1[OVERLOAD_PERIOD:RETURN_PERIOD].max():.4f}")
     print(f"u2_peak_d = {np.abs(u2).max():.4f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

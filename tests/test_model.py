@@ -136,13 +136,26 @@ def test_settling_first_step():
     p = ideal(integrator1__settling_error=0.01, integrator2__settling_error=0.02)
     record = model.simulate(p, np.full(3, 0.4))
 
+    def eps(error, bias, reference, swing):
+        rate = model.settling_rate(error, bias, reference)
+        return 0.5 * (math.exp(-rate * math.sqrt((bias - swing) / bias))
+                      + math.exp(-rate * math.sqrt((bias + swing) / bias)))
+
     # period 0 starts from zero, where d = -1
     target1 = 0.4 + 1.0
-    eps1 = 0.01 ** math.sqrt((100e-6 - target1 * 25e-6) / 80e-6)
+    eps1 = eps(0.01, 100e-6, 80e-6, target1 * 25e-6)
     target2 = 1.0
-    eps2 = 0.02 ** math.sqrt((50e-6 - target2 * 12.5e-6) / 40e-6)
+    eps2 = eps(0.02, 50e-6, 40e-6, target2 * 12.5e-6)
     assert record.u1[1] == pytest.approx(target1 * (1 - 2 * eps1 + eps1 ** 2), rel=1e-12)
     assert record.u2[1] == pytest.approx(target2 * (1 - 2 * eps2 + eps2 ** 2), rel=1e-12)
+
+
+def test_settling_rate_reads_back():
+    rate = model.settling_rate(0.008, 105e-6, 58e-6)
+    sides = math.exp(-rate * math.sqrt(58 / 105)) + math.exp(-rate * math.sqrt(152 / 105))
+    assert 0.5 * sides == pytest.approx(0.008, rel=1e-9)
+    # the low side settles slowest, so an error at a larger state needs a faster cell
+    assert model.settling_rate(0.008, 105e-6, 40e-6) > rate
 
 
 def test_clip_holds_states():

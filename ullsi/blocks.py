@@ -91,6 +91,16 @@ def fit_integrator2(u2, u1, decision):
     return float(a2), float(alpha), float(beta), float(offset)
 
 
+def refer_thresholds(crossings, slope, intercept):
+    """Quantizer thresholds in units of integrator2's state, from the difference currents at which
+    the preamps cross and the copy current = slope * u2 + intercept that reaches the quantizer."""
+    if not np.isfinite(slope) or slope <= 0:
+        raise ValueError(f"the quantizer copy does not rise with integrator2's state ({slope:.3g} A a unit)")
+    if len(crossings) != 7:
+        raise ValueError(f"{len(crossings)} thresholds, not 7")
+    return [float((c - intercept) / slope) for c in crossings]
+
+
 def held(vectors, integrator, path, cell, instants, unit):
     t = vectors["time"]
     if instants[-1] > t[-1]:
@@ -126,8 +136,6 @@ def integrators(workdir, header, netlist, vdd):
     leak, offset, gain = measure.fit_leak(u1[fit], decision[fit])
     a2, alpha, beta, offset2 = fit_integrator2(u2[fit], u1[fit], decision[fit])
     slope, intercept = np.polyfit(u2[fit], copy[fit], 1)
-    if slope <= 0:
-        raise ValueError(f"quantizer copy falls with integrator2's state ({slope:.3g} A per unit)")
 
     currents = {}
     for name, path_name in (("int1", "xint1"), ("int2", "xint2")):
@@ -287,7 +295,7 @@ def parameters(workdir, header, netlist, vdd, corner, with_noise=True, with_sett
     crossings, cpu_q = quantizer_crossings(workdir, header, netlist)
     dac, cpu_d = dac_current(workdir, header, netlist)
     figures = dict(loop, dac_ua=1e6 * dac, cpu_s=loop["cpu_s"] + cpu_q + cpu_d)
-    thresholds = [(c - loop["copy_intercept"]) / loop["copy_slope"] for c in crossings]
+    thresholds = refer_thresholds(crossings, loop["copy_slope"], loop["copy_intercept"])
 
     error, held_state = 0.0, 0.0
     if with_settling:

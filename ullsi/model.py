@@ -19,7 +19,6 @@ DC_PERIODS = 245
 DC_WINDOW = 200
 THRESHOLDS = 7
 MSB = 3
-SOURCES = ("noise", "leak", "scaling", "offset", "thresholds", "settling", "clip")
 
 SECTIONS = {
     "integrator1": ("pole", "input_gain", "dac_gain", "offset", "settling_error", "settling_current",
@@ -112,19 +111,46 @@ def load_parameters(path):
         return check_parameters(json.load(f))
 
 
-def _settled(target, old, cell):
-    """State after two transfers that each leave eps(I) of their step.
+def settling_rate(error, bias, reference):
+    """k of one side's error exp(-k sqrt(I/J)), from the differential error read with the low side
+    at the reference current and the high side at 2J less it (tau goes as 1/gm, gm as sqrt(I))."""
+    high = 2 * bias - reference
+    if not 0 < reference < bias:
+        raise ValueError(f"settling read at {reference:.3g} A, outside 0 to the bias current {bias:.3g} A")
 
-    eps(I) = eps_ref ** sqrt(I / I_ref), because tau goes as 1/gm and gm as sqrt(I). The two
-    errors combine to 2 eps - eps^2, which is the first-order 2 eps and stays at 1 when the cell
-    current reaches zero, where the cell is in its clip and the formula would otherwise diverge.
+    def excess(k):
+        return 0.5 * (math.exp(-k * math.sqrt(reference / bias)) + math.exp(-k * math.sqrt(high / bias))) - error
+
+    low, up = 0.0, 1e3
+    for _ in range(200):
+        mid = 0.5 * (low + up)
+        low, up = (mid, up) if excess(mid) > 0 else (low, mid)
+    return 0.5 * (low + up)
+
+
+def _side_error(rate, current, bias):
+    return math.exp(-rate * math.sqrt(current / bias)) if current > 0 else 1.0
+
+
+def _settled(target, old, cell):
+    """State after two transfers that each leave eps of their step.
+
+    eps is the mean of the two sides' errors at their cell currents J -/+ |target| unit. The two
+    transfers combine to 2 eps - eps^2, which stays at 1 when both sides are in their clip.
     """
-    error, bias, unit, reference = cell
-    if error == 0.0:
+    rate, bias, unit = cell
+    if rate is None:
         return target
-    current = bias - abs(target) * unit
-    eps = error ** math.sqrt(current / reference) if current > 0 else 1.0
+    swing = abs(target) * unit
+    eps = 0.5 * (_side_error(rate, bias - swing, bias) + _side_error(rate, bias + swing, bias))
     return target - eps * (2.0 - eps) * (target - old)
+
+
+def _cell(section):
+    if section["settling_error"] == 0.0:
+        return (None, section["bias_current"], section["unit"])
+    rate = settling_rate(section["settling_error"], section["bias_current"], section["settling_current"])
+    return (rate, section["bias_current"], section["unit"])
 
 
 def _has_noise(p):
@@ -143,8 +169,7 @@ def simulate(parameters, x, seed=1, noise=True):
 
     a1, g_in, g, offset, clip1 = one["pole"], one["input_gain"], one["dac_gain"], one["offset"], one["clip"]
     a2, alpha, beta, clip2 = two["pole"], two["alpha"], two["beta"], two["clip"]
-    cell1 = (one["settling_error"], one["bias_current"], one["unit"], one["settling_current"])
-    cell2 = (two["settling_error"], two["bias_current"], two["unit"], two["settling_current"])
+    cell1, cell2 = _cell(one), _cell(two)
 
     # thresholds
     # the count of thresholds exceeded does not depend on their order, so a sorted copy
@@ -224,47 +249,65 @@ def dc_run(parameters, input_ua=10.0, seed=1, noise=True, periods=DC_PERIODS, wi
     }
 
 
+# the keys that carry each error source
+SOURCE_KEYS = {
+    "noise": [("integrator1", "noise"), ("integrator2", "noise"), ("dac", "noise_integrator1"),
+              ("dac", "noise_integrator2")],
+    "leak": [("integrator1", "pole"), ("integrator1", "input_gain"), ("integrator1", "dac_gain"),
+             ("integrator2", "pole")],
+    "scaling": [("integrator2", "alpha"), ("integrator2", "beta")],
+    "offset": [("integrator1", "offset")],
+    "thresholds": [("quantizer", "thresholds")],
+    "settling": [(section, key) for section in ("integrator1", "integrator2")
+                 for key in ("settling_error", "settling_current", "bias_current")],
+    "clip": [("integrator1", "clip"), ("integrator2", "clip")],
+}
+
+
+def _copy_keys(target, source, keys):
+    for section, key in keys:
+        target[section][key] = copy.deepcopy(source[section][key])
+    return target
+
+
 def without(parameters, source):
     """The parameter set with one error source set to its ideal value."""
-    p = copy.deepcopy(check_parameters(parameters))
-    one, two = p["integrator1"], p["integrator2"]
-    if source == "noise":
-        one["noise"] = two["noise"] = 0.0
-        p["dac"] = {"noise_integrator1": 0.0, "noise_integrator2": 0.0}
-    elif source == "leak":
-        one.update(pole=1.0, input_gain=1.0, dac_gain=1.0)
-        two["pole"] = 1.0
-    elif source == "scaling":
-        two.update(alpha=ec.ALPHA, beta=1.0)
-    elif source == "offset":
-        one["offset"] = 0.0
-    elif source == "thresholds":
-        p["quantizer"]["thresholds"] = ideal_parameters()["quantizer"]["thresholds"]
-    elif source == "settling":
-        one["settling_error"] = two["settling_error"] = 0.0
-    elif source == "clip":
-        # far outside any state that the loop can reach, so the clip never acts
-        one["clip"] = two["clip"] = 1e9
-    else:
+    if source not in SOURCE_KEYS:
         raise ValueError(f"unknown error source {source!r}")
+    p = copy.deepcopy(check_parameters(parameters))
+    _copy_keys(p, ideal_parameters(), SOURCE_KEYS[source])
+    if source == "clip":
+        # far outside any state that the loop can reach, so the clip never acts
+        p["integrator1"]["clip"] = p["integrator2"]["clip"] = 1e9
     return p
 
 
+def only(parameters, source):
+    """The ideal parameter set with one error source taken from the given set."""
+    if source not in SOURCE_KEYS:
+        raise ValueError(f"unknown error source {source!r}")
+    p = check_parameters(ideal_parameters())
+    p["corner"] = check_parameters(parameters)["corner"]
+    return _copy_keys(p, check_parameters(parameters), SOURCE_KEYS[source])
+
+
 def error_shares(parameters, amplitude_ua=10.0, seed=1, samples=SAMPLES):
-    """Share of each source in the in-band error power, each removed in turn from the same seed.
+    """Share of each source in the in-band error power, each added alone to the ideal loop.
 
     The error power of a run is read relative to its own signal as 10^(-SNDR/10). A source's share
-    is what its removal takes away, and what is left is named quantization. Sources interact, so a
-    share can come out negative.
+    is what it adds to the ideal loop's quantization error, over the error of the full set.
+    Sources interact, so the shares need not add up to one, and the rest is named interaction.
     """
     p = check_parameters(parameters)
     full = sndr_run(p, amplitude_ua, seed, samples=samples)
     total = 10 ** (-full["sndr_db"] / 10)
+    quantization = 10 ** (-sndr_run(ideal_parameters(), amplitude_ua, seed, samples=samples)["sndr_db"] / 10)
     shares = {}
-    for source in SOURCES:
-        run = sndr_run(without(p, source), amplitude_ua, seed, samples=samples)
-        shares[source] = (total - 10 ** (-run["sndr_db"] / 10)) / total
-    shares["quantization"] = 1.0 - sum(shares.values())
+    for source in SOURCE_KEYS:
+        run = sndr_run(only(p, source), amplitude_ua, seed, samples=samples)
+        shares[source] = (10 ** (-run["sndr_db"] / 10) - quantization) / total
+    shares["quantization"] = quantization / total
+    shares["interaction"] = 1.0 - sum(shares.values())
     return {
         "sndr_db": full["sndr_db"],
         "shares": shares,
