@@ -4,7 +4,7 @@ import sys
 
 from ullsi import blocks, model, modbench
 
-FIGURES = ["pole1", "dac_gain1", "offset1", "pole2", "alpha", "beta", "offset2", "copy_slope",
+FIGURES = ["pole1", "dac_gain1", "offset1", "pole2", "input_gain2", "copy1_slope", "alpha", "beta", "offset2", "copy_slope",
            "copy_intercept", "current1", "current2", "clip1", "clip2", "dac_ua", "settling_error",
            "settling_state_ua", "noise1_a2", "noise2_a2", "dac_noise1_a2", "dac_noise2_a2", "tau1_ns", "tau2_ns"]
 
@@ -25,11 +25,13 @@ def main():
 
     shares = model.error_shares(parameters)
     clip = model.sndr_run(parameters, amplitude_ua=20.0)
+    quiet = model.sndr_run(parameters, noise=False)
     dc = model.dc_run(parameters)
     if not (shares["estimate"] and clip["estimate"]):
         raise ValueError("the model ran without noise")
     print(f"sndr_db = {shares['sndr_db']:.3f}")
     print(f"sndr_0dbfs_db = {clip['sndr_db']:.3f}")
+    print(f"sndr_noiseless_db = {quiet['sndr_db']:.3f}")
     print(f"peak_u1_0dbfs_d = {clip['peak_u1']:.4f}")
     print(f"peak_u2_0dbfs_d = {clip['peak_u2']:.4f}")
     for source, share in shares["shares"].items():

@@ -62,8 +62,8 @@ ENVELOPE = (-1.2, 2.6)
 OVERLOAD_PERIOD = 45
 RETURN_PERIOD = 75
 PERIODS = 105
-# with the 1 pF reference pin the loop rings out of its start-up until about period 25
-BASELINE = (25, OVERLOAD_PERIOD)
+# with the 1 pF reference pin the loop rings out of its start-up until about period 28
+BASELINE = (30, OVERLOAD_PERIOD)
 LEVELS_UA = (10.0, 24.0, 10.0)
 
 

@@ -17,6 +17,8 @@ PATTERN = [bin(n).count("1") % 2 for n in range(36)]
 # after the pattern, 1.2 FS against a low msb drives both integrators into their clip
 CLIP_PERIODS = 8
 CLIP_INPUT_UA = 24.0
+# integrator2's drive, alpha times a unit of u1 on its own units
+DRIVE_UA = 6.25
 
 
 def msb_points(vdd, pattern):
@@ -28,9 +30,23 @@ def msb_points(vdd, pattern):
     return points
 
 
-def loop_blocks_deck(header, netlist, vdd, pattern, saves, raw, title, input_points=None):
-    """Bias, clock generator, dac and both integrators, the msb driven by a pattern, open loop."""
+def loop_blocks_deck(header, netlist, vdd, pattern, saves, raw, title, input_points=None, drive2=None):
+    """Bias, clock generator, dac and both integrators, the msb driven by a pattern, open loop.
+
+    With drive2, integrator1's copy ends in fixed voltages, and integrator2 takes its common-mode
+    current from noiseless sinks and its differential input from drive2 (pwl points, in A).
+    """
     phases = " ".join(modbench.PHASES)
+    if drive2 is None:
+        link = [f"xint1 vdd 0 inp inn link_n link_p ibn1 ibp1 {phases} integrator1"]
+    else:
+        link = [f"xint1 vdd 0 inp inn copy_p copy_n ibn1 ibp1 {phases} integrator1",
+                "* integrator1's copy into its own fixed drain voltages",
+                "vcopyp copy_p 0 0.8", "vcopyn copy_n 0 0.8",
+                "* integrator2's input: the common-mode sink of integrator1's copy and a differential drive",
+                "icommonp link_p 0 25u", "icommonn link_n 0 25u",
+                f"idrive link_n link_p {modbench.pwl(drive2)}",
+                "clinkp link_p 0 20f", "clinkn link_n 0 20f"]
     stop = len(pattern) * modbench.PERIOD
     if input_points is None:
         pins = ["* pins: the source impedance alone",
@@ -60,7 +76,7 @@ def loop_blocks_deck(header, netlist, vdd, pattern, saves, raw, title, input_poi
         "xbias vdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnq ibpq ibnd bias",
         f"xclock vdd 0 clk {phases} unused_p1h unused_p2h clockgen",
         "xdac vdd 0 msb ibnd inp inn link_p link_n dac",
-        f"xint1 vdd 0 inp inn link_n link_p ibn1 ibp1 {phases} integrator1",
+        *link,
         f"xint2 vdd 0 link_p link_n qp qn ibn2 ibp2 {phases} integrator2",
         "* quantizer inputs held at their comparison level, quantizer bias lines at mid-range",
         "vqp qp 0 0.7", "vqn qn 0 0.7", "vqbn ibnq 0 0.6", "vqbp ibpq 0 0.6",
@@ -78,7 +94,10 @@ def loop_blocks_deck(header, netlist, vdd, pattern, saves, raw, title, input_poi
 
 
 def fit_integrator2(u2, u1, decision):
-    """a2, alpha, beta and offset from u2[n+1] = a2 u2[n] + alpha u1[n] - beta d[n] + offset."""
+    """a2, alpha, beta and offset from u2[n+1] = a2 u2[n] + alpha u1[n] - beta d[n] + offset.
+
+    u1 is whatever drives integrator2's input, in its own units.
+    """
     u2, u1, d = (np.asarray(v, dtype=float) for v in (u2, u1, decision))
     if not (u2.shape == u1.shape == d.shape) or len(u2) < 20:
         raise ValueError("integrator2 fit needs equal records of at least 20 periods")
@@ -109,15 +128,43 @@ def held(vectors, integrator, path, cell, instants, unit):
     return (p - n) / 2 / unit
 
 
+def drive_points(sequence, amplitude):
+    """Integrator2's differential drive: sequence[n] times amplitude from phi1 of period n, when its pins are dumped."""
+    points = [(0.0, 0.0)]
+    for n, level in enumerate(sequence):
+        t = n * modbench.PERIOD + 6e-9
+        points += [(t, points[-1][1]), (t + 0.2e-9, level * amplitude)]
+    return points
+
+
+def drive_sequence(pattern, start, seed=5, limit=2.0):
+    """Integrator2's drive in units of alpha, from a fixed seed: levels of one and two either way,
+    drawn so that the ideal state u2 + drive/2 - d stays within the limit. The states then spread
+    over the range and the fit can tell the pole from the gains."""
+    rng = np.random.default_rng(seed)
+    state, drive = 0.0, [0] * start
+    for n in range(start, len(pattern)):
+        d = 2 * pattern[n] - 1
+        allowed = [c for c in (-2, -1, 1, 2) if abs(state + c / 2 - d) <= limit]
+        level = allowed[int(rng.integers(len(allowed)))]
+        drive.append(level)
+        state += level / 2 - d
+    return drive
+
+
 def integrators(workdir, header, netlist, vdd):
-    """Both integrators in the open loop: poles, gains, offset, quantizer copy, cell currents, clip."""
+    """Both integrators in the open loop: poles, gains, offset, copies, cell currents and clip."""
     cells = modbench.integrators(netlist, ("xint1", "xint2"))
     pattern = PATTERN + [0] * CLIP_PERIODS
     start_clip = len(PATTERN) * modbench.PERIOD + modbench.PERIOD / 2 + 3e-9
     inputs = [(0.0, 0.0), (start_clip, 0.0), (start_clip + 1e-9, CLIP_INPUT_UA * 1e-6)]
-    saves = modbench.memory_saves(cells) + ["i(vqp)", "i(vqn)"]
+    # integrator2 integrates a drive of its own, so that integrator1's state, which carries its
+    # start-up and offset, cannot walk it into its clip, and a full-scale push in the clip periods
+    drive = drive_sequence(PATTERN, START) + [2] * CLIP_PERIODS
+    saves = modbench.memory_saves(cells) + ["i(vqp)", "i(vqn)", "i(vcopyp)", "i(vcopyn)"]
     text = loop_blocks_deck(header, netlist, vdd, pattern, saves, "integrators.raw",
-                            "integrators: both integrators, open loop, for the model", inputs)
+                            "integrators: both integrators, open loop, for the model", inputs,
+                            drive_points(drive, DRIVE_UA * 1e-6))
     path = Path(workdir) / "integrators.sp"
     path.write_text(text)
     cpu = modbench.run_ngspice(path, workdir)
@@ -126,16 +173,21 @@ def integrators(workdir, header, netlist, vdd):
     periods = len(pattern)
     k = np.arange(periods)
     u1 = modbench.held_state(v, cells["xint1"], "xint1", "a", periods)
+    # integrator1's cell a holds in phi2, when its copy drives integrator2
+    phi2 = k * modbench.PERIOD + modbench.SAMPLE_DELAY
+    copy1 = -(np.interp(phi2, v["time"], v["i(vcopyp)"]) - np.interp(phi2, v["time"], v["i(vcopyn)"])) / 2
     # integrator2's cell a holds in phi1 and drives the quantizer then
     phi1 = k * modbench.PERIOD + modbench.PERIOD / 2 - 1e-9
     u2 = held(v, cells["xint2"], "xint2", "a", phi1, UNIT2)
-    copy = -(np.interp(phi1, v["time"], v["i(vqp)"]) - np.interp(phi1, v["time"], v["i(vqn)"])) / 2
+    copy2 = -(np.interp(phi1, v["time"], v["i(vqp)"]) - np.interp(phi1, v["time"], v["i(vqn)"])) / 2
 
     fit = slice(START, len(PATTERN))
     decision = 2.0 * np.array(pattern) - 1.0
     leak, offset, gain = measure.fit_leak(u1[fit], decision[fit])
-    a2, alpha, beta, offset2 = fit_integrator2(u2[fit], u1[fit], decision[fit])
-    slope, intercept = np.polyfit(u2[fit], copy[fit], 1)
+    drive_units = np.array(drive, dtype=float) * DRIVE_UA * 1e-6 / UNIT2
+    a2, gain2, beta, offset2 = fit_integrator2(u2[fit], drive_units[fit], decision[fit])
+    slope1, _ = np.polyfit(u1[fit], copy1[fit], 1)
+    slope, intercept = np.polyfit(u2[fit], copy2[fit], 1)
 
     currents = {}
     for name, path_name in (("int1", "xint1"), ("int2", "xint2")):
@@ -143,7 +195,8 @@ def integrators(workdir, header, netlist, vdd):
     clip = slice(len(PATTERN), periods)
     return {
         "pole1": 1.0 - leak, "offset1": offset, "dac_gain1": gain,
-        "pole2": a2, "alpha": alpha, "beta": beta, "offset2": offset2,
+        "pole2": a2, "input_gain2": gain2, "copy1_slope": float(slope1),
+        "alpha": gain2 * float(slope1) / UNIT2, "beta": beta, "offset2": offset2,
         "copy_slope": float(slope), "copy_intercept": float(intercept),
         "current1": currents["int1"], "current2": currents["int2"],
         "clip1": float(u1[clip].max()), "clip2": float(u2[clip].max()),
