@@ -539,6 +539,42 @@ Time step stopped at slow_cold
    pin (0.3 pF and 1 pF), and the sign-off run of commit a5510ac finished modulator_dc at every
    corner. The cause inside the circuit is not found.
 
+Overload run stopped at slow_cold on KLU
+   The overload run at slow_cold stopped at 331 ns with a time step of 6.25e-22 s, ngspice naming
+   node clk. The stop fell 1.45 ns after clk fell, with both boosted phases low and the pump's flying
+   node floating at 0.49 V between its two open switches. Exploration copies of the deck, run to
+   360 ns at slow_cold on the netlists of commit 19b118d, gave:
+
+   ==================================================  ==================  ==============
+   Solver                                              Result at 360 ns    CPU (s)
+   ==================================================  ==================  ==============
+   KLU, gear, reltol 1e-3 (the bench's)                stops at 331 ns     70 to the stop
+   KLU, trapezoidal, reltol 1e-3                       runs on             78
+   default sparse solver, gear, reltol 1e-3            runs on             110
+   KLU, gear, reltol 1e-4                              runs on             258
+   default sparse solver, gear, reltol 1e-4            runs on             272
+   ==================================================  ==================  ==============
+
+   Only the solver's pivoting differs between the first and the third line, so the overload bench
+   moved to the default sparse solver at reltol 1e-3 with gear. The attempts on the row at
+   slow_cold, each a run of the overload bench through signoff sim on the netlists of commit
+   19b118d, which the later commits leave unchanged:
+
+   1. Sparse solver, 105 periods, baseline from period 25: slow_cold ran to the end and recovered in
+      9 periods, but at typ the loop was still ringing out of its start-up in period 27 (u1 at
+      2.68 D), inside the baseline window, so the post refused the count there.
+   2. Sparse solver, overload at period 55, baseline from period 35, 115 periods: typ, slow_hot
+      and fast_cold recovered in 8, 0 and 6 periods, but the slow_cold run stopped on a time step at
+      2.16 us (node iref), in the recovery after the return to +0.5 FS.
+   3. Sparse solver, 105 periods, baseline from period 30 (kept): the runs of the first attempt
+      read 8, 0, 9 and 7 periods at typ, slow_hot, slow_cold and fast_cold, with baselines of
+      -0.36 to 2.05 D, -0.32 to 2.12 D, -0.04 to 1.79 D and 0.05 to 1.87 D.
+
+   The deck is the same as in the first attempt, so the sign-off repeats those runs. The stops
+   move with the time points of the run and not with one setting, and their cause inside the
+   circuit is the first clock generator's pump (see "Clocks drew 0.72 mW"), which the referenced
+   gate drive replaces.
+
 DC error at typ, -2.39 %FS against ±2 %FS
    Closed: +0.83 %FS at typ in the sign-off run of commit a5510ac. The attempts on the first cut,
    each on the whole modulator at typ:

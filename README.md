@@ -89,15 +89,20 @@ along integrator1, which its extraction carries).
 
 Two commands, each of which installs the Python packages it needs on a fresh machine:
 
-    make          # netlists the schematics and runs the modulator at +0.5 FS at typ
+    make          # netlists the schematics, draws integrator1 and runs the modulator at +0.5 FS at typ
     make test     # unit tests and the whole sign-off of every configuration in signoff/
-    make crossed  # the short block benches at the crossed corners, outside CI
+
+Further targets, outside CI:
+
+    make crossed  # the short block benches at the crossed corners
     make layout   # draws integrator1 into build/layout/ with KLayout
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and `signoff` must be on the machine. `signoff`
-is the project's sign-off tool and is needed for `make` and `make test`. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the
-pending list, `signoff/pending`, which CI prints.
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem, KLayout, Icarus Verilog, Yosys, OpenROAD with
+its stock flow (under `$FLOW_HOME`) and `signoff` must be on the machine. `signoff` is the project's
+sign-off tool and is needed for `make` and `make test`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending
+list, `signoff/pending`, which CI prints. The datasheet plots need matplotlib
+(`pip install -e '.[plot]'`).
 
 ## Layout of the repository
 
@@ -106,8 +111,10 @@ pending list, `signoff/pending`, which CI prints.
 | layout/ | the integrator1 layout script (KLayout, IHP PCells) and its plot |
 | xschem/ | leaf cells (integrator1, integrator2, qfront, comparator, dac, bias, clockgen); the two integrators are written by `integrators.py` |
 | spice/ | the quantizer and the whole modulator, and the estimated wire loads |
-| benches/ | ngspice decks and the command benches; `crossed/` holds the crossed-corner configuration of `make crossed` |
-| ullsi/ | error-correction model and measurement code (Python): raw files, sinc2, SNDR, the leak fit, Tian's loop gain |
-| tests/ | unit tests of the measurement code, and `faults/`, the planted faults |
+| rtl/ | the error-correction logic, ullsi_ec (SystemVerilog) |
+| flow/ | settings of the stock OpenROAD flow for ullsi_ec |
+| benches/ | ngspice decks and command benches, the model bench, the error-correction testbenches (`ec/`); `crossed/` holds the crossed-corner configuration of `make crossed` |
+| ullsi/ | error-correction model, behavioural model of the loop, the block benches that give it its parameters, and measurement code (Python) |
+| tests/ | unit tests, generated test inputs (`cases/`) and the planted faults (`faults/`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and the crossed-corner results |
+| doc/ | datasheet, design review, design failures, the crossed-corner results and the scripts that make their tables and plots |
