@@ -1,10 +1,10 @@
 """Error-correction RTL in Icarus against the model's output for the committed record."""
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from ullsi import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "benches" / "ec" / "ec_bench_tb.sv", ROOT / "rtl" / "ullsi_ec.sv"]
@@ -41,37 +41,17 @@ def read_hex(path, bits):
     return values
 
 
-def run(command, folder, log):
-    """Runs a tool and keeps its output in a log in the run folder."""
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise BenchError(f"cannot start {command[0]}: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s") from error
-    # kept out of the bench's output, where the testbench's lines would count as figures
-    (folder / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {folder / log}")
-    return result.stdout
-
-
 def simulate(folder, therm):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"missing tool: {tool}")
-    for source in SOURCES:
-        if not source.is_file():
-            raise BenchError(f"missing file {source}")
-
     # the simulator reads only what was checked here
     record = folder / "ec_therm.mem"
     record.write_text("".join(f"{word:02x}\n" for word in therm))
     observed = folder / "ec_w_rtl.txt"
     observed.unlink(missing_ok=True)
 
-    run(["iverilog", "-g2012", "-o", "ec_bench.vvp", *map(str, SOURCES)], folder, "iverilog.log")
-    log = run(["vvp", "-n", "ec_bench.vvp", f"+record={record}", f"+out={observed}"], folder, "vvp.log")
+    try:
+        log = icarus.simulate(SOURCES, folder, "ec_bench", [f"+record={record}", f"+out={observed}"], TIMEOUT_S)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from error
     if "ec_bench_tb done" not in log:
         raise BenchError("the testbench did not finish")
     if not observed.is_file():
