@@ -43,11 +43,7 @@ def figure(value, where):
 
 
 def source(spec, name, netlists, extracted):
-    if spec["figure"].startswith("model."):
-        return "model, from block benches at the corner"
-    if name not in netlists:
-        return ""
-    return results.netlist_label(name, netlists[name], extracted)
+    return results.netlist_label(name, netlists.get(name, set()), extracted, spec["figure"])
 
 
 def table(path, run):

@@ -4,8 +4,8 @@ Crossed corners
 The sign-off corners pair slow devices with low supply and fast devices with high supply. The
 specification's ranges also allow the crossings below, so each block's shortest bench was run once
 at each of them, outside CI, with ``make crossed`` (configuration benches/crossed/crossed.toml, runs
-of 20 December 2026 on the netlists of commit 884dbdf, with integrator1 extracted from its layout and
-the other blocks on their schematics).
+of 20 December 2026 on the netlists of commit 19b118d, which the later commits leave unchanged,
+with integrator1 extracted from its layout and the other blocks on their schematics).
 
 ====================  =======  ======  ===========  =====================
 Corner                Devices  Supply  Temperature  Resistors, capacitors

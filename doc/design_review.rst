@@ -194,9 +194,10 @@ the pending list.
        bound, so the 38 periods measure the ordinary limit cycle. The post never checked the baseline.
      - medium
      - The post prints the baseline excursion and fails when the baseline is out of the bound. The
-       baseline starts at period 25, after the loop has rung out of its start-up. With integrator1
-       extracted the loop recovers in 0 to 8 periods at typ, slow_hot and fast_cold, and the slow_cold
-       run stops on a time step (open).
+       baseline starts at period 30, after the loop has rung out of its start-up, and the bench runs
+       on the default sparse solver, because KLU stopped the slow_cold run on a time step. With
+       integrator1 extracted the loop recovers in 8, 0, 9 and 7 periods at typ, slow_hot, slow_cold
+       and fast_cold (met).
      - overload at every corner
    * - F9
      - The differential track-loop crossover is 50 to 56 MHz at slow_hot against 99 to 110 MHz at

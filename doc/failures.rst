@@ -6,9 +6,9 @@ Each entry gives what failed, its cause and the fix.
 Rows still missed
 -----------------
 
-The table lists every transistor row that the sign-off of commit 91cc0a6 misses, with integrator1
-extracted in the models configuration, its best figure and the attempts recorded below. dc, dc_typ,
-loop_stability and power_typ are met there.
+The table lists every row that the sign-off of commit 0c72a4f misses, with integrator1 extracted in
+the models configuration, its best figure and the attempts recorded. dc, dc_typ, loop_stability,
+overload_recovery and power_typ are met there, and so are the rows of the error-correction logic.
 
 .. list-table::
    :header-rows: 1
@@ -35,14 +35,20 @@ loop_stability and power_typ are met there.
      - 24.1 mV at slow_hot (20 mV)
      - two input switches (4 um by 0.5 um, 24 um by 0.13 um) in "Input pins move 154 mV"; a wider one
        was ruled out by the track-loop margin, not run
-   * - overload_recovery
-     - 0 to 8 periods at typ, slow_hot and fast_cold (20); a time-step stop at 331 ns at slow_cold
-     - none on the stop; see "Overload baseline held the start-up" and "Time step stopped at
-       slow_cold"
    * - int1_offset
      - -2.17 to -0.37 %FS at mean -/+ 3 sigma of 30 samples, -1.30 %FS with no mismatch (±0.2 %FS)
      - pin sources 1 to 6 um long, and the fit start, in "Pin common-mode sources of integrator1" and
        "int1_offset fitted the bias start-up"
+   * - sndr
+     - 53.9 dB at fast_cold, 54.1 to 54.8 dB at the other corners (56 dB), model
+     - those of int1_noise, whose noise is 75 to 94 % of the in-band error
+   * - sndr_noiseless
+     - 63.1 dB at slow_hot (64 dB), model without its noise
+     - none yet; integrator2's pole of 0.955 at slow_hot sets it
+   * - model_agreement
+     - -1.24 %FS at slow_cold, -1.20 %FS at slow_hot, -0.73 %FS at typ (±0.5 %FS); -0.38 %FS at
+       fast_cold
+     - three forms of the model's settling term, in "Settling term of the model and the DC result"
    * - boost_peak, boost_rail_high_supply, advance, advance_low_supply_hot
      - 1.652 V at slow_cold (1.65 V); 1.69 V at ss, 1.32 V, -40 C; 0.26 ns and 0.28 ns (0.3 ns)
      - three skip-regulated generators, each set aside because the whole-loop transient stopped
@@ -568,7 +574,8 @@ Overload run stopped at slow_cold on KLU
       2.16 us (node iref), in the recovery after the return to +0.5 FS.
    3. Sparse solver, 105 periods, baseline from period 30 (kept): the runs of the first attempt
       read 8, 0, 9 and 7 periods at typ, slow_hot, slow_cold and fast_cold, with baselines of
-      -0.36 to 2.05 D, -0.32 to 2.12 D, -0.04 to 1.79 D and 0.05 to 1.87 D.
+      -0.36 to 2.05 D, -0.32 to 2.12 D, -0.04 to 1.79 D and 0.05 to 1.87 D, and the sign-off of
+      commit 0c72a4f read the same.
 
    The deck is the same as in the first attempt, so the sign-off repeats those runs. The stops
    move with the time points of the run and not with one setting, and their cause inside the
@@ -624,6 +631,49 @@ Leak of the extracted integrator1 over 1 % at slow_cold and slow_hot
    (high from 60 fF to 42 fF, fold from 70 fF to 56 fF) and shield tracks brought slow_hot from
    1.41 % to 1.002 %, while slow_cold rose from 0.65 % to 1.22 % (retention above one). The cause of
    that rise is not separated yet. The circuit has to be tuned on the extracted netlist.
+
+Model
+-----
+
+Integrator2 walked into its clip in the model's open-loop bench
+   The first open-loop bench fed integrator2 from integrator1's copy, as the loop does. Without the
+   loop nothing holds integrator1's state near zero: at fast_cold its cells came up two periods
+   earlier than at the other corners, at -1.2 D, and with its offset integrator1 sat near -2 D, so
+   integrator2 integrated about -1 D a period into its clip. The fit then read a pole of -0.05 and
+   the model -29.9 dB. Integrator1's copy now ends in fixed drain voltages, where its ratio is read
+   against integrator1's state, and integrator2 integrates an ideal drive of its own. Alpha is
+   integrator2's input gain times that copy ratio.
+
+Integrator2's fit could not tell its pole from its gains
+   The second bench drove integrator2 with the pattern a period ahead, so its state took only a few
+   values that followed the drive and the dac, and the fit traded the pole for the gains: 0.886 at
+   slow_hot with residuals of 0.03 D. The drive is now drawn from a fixed seed in steps of one and
+   two units either way, kept within 2 D of zero by the ideal loop equation, and the same runs read a
+   pole of 0.955 at slow_hot, 0.998 at typ, 1.024 at slow_cold and 1.010 at fast_cold (model bench,
+   exploration runs on the netlists of commit 19b118d).
+
+Settling term of the model and the DC result
+   The memory_settling bench reads the error of one transfer after a step to about 46 uA of state
+   (0.81 % at typ), with one cell side near J + 46 uA and the other near J - 46 uA. Three forms of
+   the settling term were run on the typ parameter set of the first model bench (an exploration run
+   on the netlists of commit 19b118d) against the transistors' -0.30 %FS:
+
+   =======================================================  ==============  ==============
+   Settling term                                            Model DC        SNDR without
+                                                            (%FS)           noise (dB)
+   =======================================================  ==============  ==============
+   none (the fitted pole and gains alone)                   -0.70           68.1
+   the error at the low side's current for the whole step   -1.10           66.5
+   the mean of the two sides' errors (kept)                 -0.94           69.8
+   =======================================================  ==============  ==============
+
+   A constant settling error moves no DC result, because the mean increment of the state is zero
+   either way. The DC shift comes from the part that grows with the state. The kept form follows the
+   bench's own reading, in which both sides settle. The model's DC result stays 0.64 %FS below the
+   transistors at typ (modulator_dc at typ, an exploration run). Part of the gap is the pole: the
+   open-loop bench fits 1.0063 at small states, while the running loop fits 1.0071 and 1.0109 for
+   its two cells, and that difference alone moves the DC result by about 0.3 %FS. The rest is not
+   separated yet.
 
 Benches
 -------

@@ -79,7 +79,7 @@ def model_plots(parameters, spectrum_out, levels_out):
     ax.axhline(56, color="k", lw=0.6, ls="--")
     ax.set_xlabel("input level (dBFS, 20 uA full scale)")
     ax.set_ylabel("in-band SNDR (dB)")
-    ax.set_title(f"model, {corner} parameters, noise at 125 C (estimate)")
+    ax.set_title(f"model, {corner} parameters, noise at 125 C (estimate)", fontsize=9)
     ax.grid(lw=0.3)
     fig.tight_layout()
     fig.savefig(levels_out, dpi=90)
@@ -109,7 +109,7 @@ def dnl(folder, out):
     ax.set_xlabel("step between thresholds k-1 and k")
     ax.set_ylabel("DNL (LSB)")
     ax.set_title(f"quantizer DNL, {len(samples)} mismatch samples at typ: worst mean + 3 sigma "
-                 f"{worst.mean() + 3 * worst.std(ddof=1):.2f} LSB")
+                 f"{worst.mean() + 3 * worst.std(ddof=1):.2f} LSB", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -127,7 +127,7 @@ def settling(folder, out):
     ax.set_xlim(1e9 * (step - modbench.PERIOD), 1e9 * (step + 2.5 * modbench.PERIOD))
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("(Ip - In)/2 of memory a (uA)")
-    ax.set_title(f"integrator1 memory current after a 20 uA step and the dac step, {folder.name}")
+    ax.set_title(f"integrator1 memory current after a 20 uA step and the dac step, {folder.name}", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -9,22 +9,31 @@ CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "ullsi.toml"
 
 
+def specs(config=CONFIG):
+    settings = tomllib.loads(config.read_text())
+    found = list(settings.get("spec", []))
+    included = settings.get("include")
+    if included:
+        found += tomllib.loads((config.parent.parent / included).read_text()).get("spec", [])
+    return found
+
+
+def figures(config=CONFIG):
+    return {spec["name"]: spec["figure"] for spec in specs(config)}
+
+
 def drawn_benches(config=CONFIG):
     """Rows whose bench simulates a drawn cell's extracted netlist, with the drawn cells' names.
 
     The sign-off calls a mixed netlist a schematic, so the table names the extracted cells itself.
     """
     settings = tomllib.loads(config.read_text())
-    specs = list(settings.get("spec", []))
-    included = settings.get("include")
-    if included:
-        specs += tomllib.loads((config.parent.parent / included).read_text()).get("spec", [])
     drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
     # deck benches list no cells, and of them only the power deck holds the whole modulator
     holds = {bench["name"]: bench.get("cell", []) for bench in settings.get("bench", [])}
     holds["power"] = settings["library"]["cells"]
     rows = {}
-    for spec in specs:
+    for spec in specs(config):
         found = [name for name in drawn if name in holds.get(spec["figure"].split(".")[0], [])]
         if found:
             rows[spec["name"]] = found
@@ -40,15 +49,31 @@ def span(found):
     return f"{min(found):.4g} to {max(found):.4g}"
 
 
-def netlist_label(row, netlists, extracted):
+# benches that judge no netlist of their own
+SOURCES = {
+    "model": "model, its parameters from block benches on {netlist}",
+    "modulator_dc.model_diff_pct_fs": "model against transistors, {netlist}",
+    "ec_bench": "RTL in Icarus",
+    "ec_reset": "RTL in Icarus",
+    "ec_flow": "RTL through the stock flow",
+}
+
+
+def netlist_label(row, netlists, extracted, figure=""):
     labels = sorted(netlists)
     if extracted.get(row) and labels == ["schematic"]:
-        return ", ".join(extracted[row]) + " extracted, the rest schematic"
-    return ", ".join(labels)
+        netlist = ", ".join(extracted[row]) + " extracted, the rest schematic"
+    else:
+        netlist = ", ".join(labels)
+    for key in (figure, figure.split(".")[0]):
+        if key in SOURCES:
+            return SOURCES[key].format(netlist=netlist)
+    return netlist
 
 
 def table(path):
     extracted = drawn_benches()
+    names = figures()
     values = defaultdict(dict)
     units, netlists, order = {}, {}, []
     with open(path, newline="") as f:
@@ -65,7 +90,7 @@ def table(path):
         cells = [span(values[row].get(c, [])) for c in CORNERS]
         spread = "; ".join(f"{where}: {span(found)}" for where, found in values[row].items() if where not in CORNERS)
         lines.append(f"| {row} | {units[row]} | " + " | ".join(cells)
-                     + f" | {spread} | {netlist_label(row, netlists[row], extracted)} |")
+                     + f" | {spread} | {netlist_label(row, netlists[row], extracted, names.get(row, ''))} |")
     return "\n".join(lines)
 
 

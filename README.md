@@ -28,12 +28,17 @@ loop therefore keeps the linearity of a single-bit DAC while its output carries 
 | clk | digital input | 40.96 MHz, 50 % duty, rising edge starts φ1 |
 | therm[6:0] | digital output | thermometer code, valid from 3 ns after φ1 falls until φ1 falls again |
 
+The error-correction logic, ullsi_ec, takes therm[6:0] and gives the corrected output w; its ports,
+fixed point and latency are in the datasheet (doc/datasheet.rst).
+
 ## Results
 
 The table was written by `doc/results.py` from `build/signoff/ullsi/spec/values.csv` of the run of
-`.ci/run` on a clean clone of commit 91cc0a6 on 20 December 2026 (SIGNOFF OPEN for both configurations,
-64 minutes on 8 cores, 475 CPU-minutes). Benches that hold integrator1 simulate its extracted netlist,
-and the other blocks are schematics with estimated wire loads. The limits are in
+`.ci/run` on a clean clone of commit 0c72a4f on 20 December 2026 (SIGNOFF OPEN for both
+configurations, 60 minutes on 8 cores, 406 CPU-minutes). Benches that hold integrator1 simulate its
+extracted netlist, and the other blocks are schematics with estimated wire loads. The model rows
+come from the behavioural model, whose parameters the model bench takes from block benches at the
+same corner, with noise from .noise at 125 C as an estimate. The limits are in
 `signoff/ullsi.limits.toml` and `signoff/ullsi.toml`. A row that misses its limit is listed in
 `signoff/pending` with its reason, and CI prints that list.
 
@@ -41,13 +46,26 @@ and the other blocks are schematics with estimated wire loads. The limits are in
 |---|---|---|---|---|---|---|---|
 | dc_typ | %FS | -0.3 |  |  |  |  | integrator1 extracted, the rest schematic |
 | dc | %FS | -0.3 | -1.413 | 0.675 | -1.2 |  | integrator1 extracted, the rest schematic |
+| model_agreement | %FS | -0.725 | -1.2 | -1.238 | -0.375 |  | model against transistors, integrator1 extracted, the rest schematic |
 | int1_leak | % | 0.5585 | 1.274 | 0.9725 | 0.7104 |  | integrator1 extracted, the rest schematic |
 | int1_leak_stretch | % | 0.5585 | 1.274 | 0.9725 | 0.7104 |  | integrator1 extracted, the rest schematic |
 | memory_settling | % |  |  | 1.082 |  |  | integrator1 extracted, the rest schematic |
 | quantizer_dnl | LSB |  |  |  |  | typ, 3sigma of 30 samples: -0.05114 to 0.3562 | schematic |
+| overload_recovery | cycles | 8 | 0 | 9 | 7 |  | integrator1 extracted, the rest schematic |
+| sndr | dB | 54.43 | 54.08 | 54.82 | 53.89 |  | model, its parameters from block benches on integrator1 extracted, the rest schematic |
+| sndr_stretch | dB | 54.43 | 54.08 | 54.82 | 53.89 |  | model, its parameters from block benches on integrator1 extracted, the rest schematic |
 | power_typ | mW | 2.496 |  |  |  |  | integrator1 extracted, the rest schematic |
 | loop_stability | deg | 66.21 to 93.79 | 69.46 to 93.35 | 62.21 to 97.36 | 62.79 to 92.38 |  | integrator1 extracted, the rest schematic |
+| ec_bitexact | samples | 0 |  |  |  |  | RTL in Icarus |
+| ec_samples | samples | 4096 |  |  |  |  | RTL in Icarus |
+| ec_reset | bits | 0 |  |  |  |  | RTL in Icarus |
+| ec_violations | markers | 0 |  |  |  |  | RTL through the stock flow |
+| ec_setup_slack | ns | 8.468 |  |  |  |  | RTL through the stock flow |
+| ec_hold_slack | ns | 0.0908 |  |  |  |  | RTL through the stock flow |
+| ec_derate | % | 5 |  |  |  |  | RTL through the stock flow |
 | int1_noise | dB |  |  |  |  | typ temp=125: 54.2; slow_hot temp=125: 54.74; slow_cold temp=125: 54.74; fast_cold temp=125: 53.66 | integrator1 extracted, the rest schematic |
+| sndr_noiseless | dB | 69.14 | 63.05 | 66.35 | 68.02 |  | model, its parameters from block benches on integrator1 extracted, the rest schematic |
+| sndr_noiseless_typ | dB | 69.14 |  |  |  |  | model, its parameters from block benches on integrator1 extracted, the rest schematic |
 | memory_settling_every_corner | % | 0.8142 | 2.32 | 1.082 | 0.1604 |  | integrator1 extracted, the rest schematic |
 | boost_peak | V | 1.581 | 1.567 | 1.652 | 1.504 |  | integrator1 extracted, the rest schematic |
 | pin_excursion | mV | 9.591 | 24.15 | 14.92 | 4.721 |  | integrator1 extracted, the rest schematic |
@@ -70,18 +88,20 @@ and the other blocks are schematics with estimated wire loads. The limits are in
 | int1_offset | %FS |  |  |  |  | typ, 3sigma of 30 samples: -2.174 to -0.3714 | integrator1 extracted, the rest schematic |
 | dac_switching | ns | 0.4693 | 0.5242 | 0.5243 | 0.4624 |  | schematic |
 
-A blank cell is a corner that the row does not name. overload_recovery is missing from the table,
-because its slow_cold run stopped on a time step at 331 ns (ngspice names node clk). It read 8
-periods at typ, 0 at slow_hot and 7 at fast_cold. int1_noise runs at 125 C at every corner. The two
-rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners (doc/crossed_corners.rst).
-The longest bench is modulator_dc at slow_cold, 2824 s of CPU on one thread.
+A blank cell is a corner that the row does not name. int1_noise runs at 125 C at every corner. The
+two rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners
+(doc/crossed_corners.rst). The longest bench is modulator_dc at slow_cold: 1930 s of CPU for the
+whole loop and 504 s for the model's block benches, on one thread. The three planted faults
+(a swapped comparator pair, a dac whose second tail copies the first, and a wrong sign on the
+second tap of Hm) are each caught.
 
 integrator1 is drawn (layout/integrator1.py), DRC and LVS clean, and every bench that holds it
 simulates its extracted netlist: the models configuration carries its layout, and the Netlist column
 says "integrator1 extracted, the rest schematic" for those rows. Its own configuration,
 signoff/integrator1.toml, adds DRC, LVS, extraction and the int1_leak row on integrator1 alone. The
 other blocks are schematics with estimated wire loads (spice/wireload.spice, without the phase wiring
-along integrator1, which its extraction carries).
+along integrator1, which its extraction carries). The error correction, ullsi_ec, is SystemVerilog,
+checked in Icarus against the model and placed and routed by the kit's stock OpenROAD flow.
 
 ![codes and sinc2 estimate at +0.5 FS, typ](doc/plots/modulator_dc_typ.png)
 
