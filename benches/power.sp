@@ -39,10 +39,11 @@ cload6 therm6 0 10f
 .control
 set num_threads=1
 save i(vsupply) vdd
-tran 0.2n 1.1u 0 0.5n uic
-* 20 periods after 25 periods of power-up
-meas tran supply_current avg i(vsupply) from=610.4n to=1098.6n
-meas tran supply_voltage avg v(vdd) from=610.4n to=1098.6n
+tran 0.2n 2.6u 0 0.5n uic
+* periods 60 to 100: the quantizer inputs and the supply current settle for about 45 periods
+* after the supply ramp, so an earlier window reads low
+meas tran supply_current avg i(vsupply) from=1464.84n to=2441.4n
+meas tran supply_voltage avg v(vdd) from=1464.84n to=2441.4n
 let power = -supply_current*supply_voltage*1e3
 echo "power_mw = $&power"
 .endc
