@@ -24,10 +24,11 @@ overload_recovery and power_typ are met there, and so are the rows of the error-
      - 1.04 % at ff, 1.08 V, 125 C (1 %)
      - none of its own; it moves with int1_leak at slow_hot
    * - memory_settling
-     - 1.08 % at slow_cold (0.1 %)
+     - 1.08 % at slow_cold (0.1 %) with the step in period 16; 0.257 % with the step in period 40,
+       after the boosted rail has settled (see "memory_settling stepped inside the rail's start-up")
      - the sizings of the track-loop table and the dac and bias changes, whose figures were read
        before the bench took each copy's own start (see "memory_settling read the two copies'
-       start-up")
+       start-up") and with the step in period 16
    * - int1_noise
      - 53.7 to 54.7 dB (57 dB)
      - six sizings in "Noise of integrator1 short of 57 dB"
@@ -735,6 +736,16 @@ memory_settling read the two copies' start-up
    the netlists of commit c7a3b3e), so the figure no longer rests on the solver, and the row at
    slow_cold is missed by a wide margin on the extracted integrator1. The schematic figures of earlier
    runs (0.33 % at slow_cold in the run of commit d4858eb) were read the old way.
+
+memory_settling stepped inside the rail's start-up
+   The bench stepped the input in period 16. At slow_cold the boosted rail takes about 21 periods to
+   settle (clock_phases), so the figure rested on the rail's start-up as much as on the cell. Two
+   clock-generator variants showed it: a 3.04 pF pump read 1.92 % and a shunt with a current return
+   read 0.090 %, against 1.08 % for the present generator. With the step in period 40 the 3.04 pF
+   pump read 0.241 % and the present generator 0.257 % (exploration copies of the bench at
+   slow_cold, integrator1 extracted). The step now comes in period 40, where the present generator
+   reads 0.257 % at slow_cold (memory_settling bench on the circuit of commit eb6d0e3), still over
+   0.1 %. The model takes its settling term from the same deck.
 
 Overload baseline held the start-up
    The overload bench judged the limit cycle before the overload from period 20, but with the 1 pF
