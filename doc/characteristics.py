@@ -11,6 +11,12 @@ from pathlib import Path
 import results
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+
+# the bench's conditions, for rows whose locked text does not name them
+CONDITIONS = {
+    "power_typ": "at +0.5 FS, averaged over periods 60 to 100 of a 2.6 us run once the supply current "
+                 "has settled",
+}
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 
 
@@ -76,7 +82,8 @@ def table(path, run):
         status = "met" if met(spec, [v for v, _ in values]) else "not met"
         if spec.get("stretch"):
             status += ", stretch"
-        lines += [f"   * - {name}", f"     - {spec.get('about', '')}",
+        about = ", ".join(part for part in (spec.get("about", ""), CONDITIONS.get(name)) if part)
+        lines += [f"   * - {name}", f"     - {about}",
                   f"     - {figure(least[0], '' if single else least[1])}",
                   f"     - {figure(greatest[0], '' if single else greatest[1])}",
                   f"     - {units[name]}", f"     - {limit(spec)}",

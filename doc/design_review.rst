@@ -267,3 +267,9 @@ the pending list.
        the longest tau that settling allows. Open: 53.7 to 54.7 dB with integrator1 extracted, limited by
        the settling at slow_hot that a larger memory capacitor would cost.
      - int1_noise at every corner, noise at 125 C, a row of at least 57 dB
+   * - F17
+     - The power bench averaged periods 25 to 45, while the supply current still rose, and read 2.496 mW;
+       settled, typ drew 2.513 mW against 2.5 mW.
+     - medium
+     - Settled window; the shunt's current is mirrored back to vdd. 2.436 mW at typ.
+     - power

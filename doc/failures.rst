@@ -347,11 +347,35 @@ Outer thresholds 2.4 % inside their places at slow_cold
    run in weak inversion, where narrow devices do not scale with drawn width. The ratio is now set
    by length, 1 um by 14.5 um sinks against 1 um by 12 um diode units.
 
-Modulator power 2.56 mW at typ
-   Open. The power bench reads 2.56 mW at typ against 2.5 mW, up from 2.46 mW. The input devices now
-   carry the whole class-A range of integrator2's copy plus the bleed, so the seven copy pairs carry
-   9.4 uA each instead of 6.25 uA, and the comparison level needs a stiffer divider. The quantizer
-   alone draws 0.33 mW at typ in the comparator timing bench.
+Modulator power 2.513 mW at typ once settled
+   The power bench averaged periods 25 to 45 of a 1.1 us run and read 2.496 mW at typ, but the
+   quantizer inputs and the supply current settle for about 45 periods after the supply ramp. Over
+   periods 60 to 100 of a 2.6 us run at +0.5 FS the same circuit drew 2.513 mW against 2.5 mW (power
+   bench on commit eb6d0e3). The bench now averages that settled window.
+
+   The largest standing current that carries no signal was the clock generator's shunt: the pump
+   runs every half period and the shunt burned what the boosted loads did not take, 146 uA of the
+   rail's current at typ in the whole modulator (an exploration copy of the power deck with one
+   ammeter per block: clock generator 0.51 mA of the 2.09 mA, integrator1 0.79 mA, integrator2
+   0.49 mA, quantizer 0.22 mA, bias 0.05 mA, dac 0.02 mA). Attempts, each on the power bench at typ
+   and the benches of the rows it could move:
+
+   1. Pump capacitors of 3.04 pF instead of 3.75 pF: clock power 636 uW against 724 uW in
+      clock_phases at typ, but the rail started slower (24 periods at slow_cold against 21), which
+      moved memory_settling (then stepped in period 16) from 1.08 % to 1.92 %, and the power run
+      stopped on a time step at 38 ns (node iref). Left out.
+   2. A PMOS of five level-diode units mirroring the sense current into vdd: 685 uW in clock_phases
+      at typ, but the rail fell 33 mV at typ and 77 mV at slow_cold, because the mirror took more
+      than the shunt's excess there (14 uA at slow_cold). Left out.
+   3. A PMOS diode in the shunt's drain and a one-to-one mirror of it into vdd, so that half of the
+      excess returns to the supply: 2.424 mW, but int1_leak at slow_cold rose from 0.973 % to 1.011 %
+      with the rail 8 mV lower there. With the sense divider raised to 41.8 um the int1_leak run at
+      slow_cold stopped on a time step at 405 ns (node ibn1); a half-size mirror read 2.463 mW.
+   4. Kept: the one-to-one mirror with the sense divider's lower resistor at 44 um, which brings the
+      rail back to 1.601 V at slow_cold (1.531, 1.488 and 1.476 V at typ, slow_hot and fast_cold,
+      against 1.545, 1.507 and 1.484 V). The power bench reads 2.436 mW at typ, int1_leak 0.577,
+      1.244, 0.988 and 0.714 % at typ, slow_hot, slow_cold and fast_cold, and clock_phases 672 uW at
+      typ (single benches on the circuit of this change, integrator1 extracted).
 
 Swapped comparator inputs passed every bench
    The DC thresholds were found from a crossing of either sign and no bench read the thermometer
