@@ -92,8 +92,9 @@ circuit, and no limit was eased.
      - Fold current and headroom in both integrators sized for the 0 dBFS states plus margin.
      - int1_leak headroom figure at the peak state; a 0 dBFS case in the model when it is built
    * - S2
-     - A booster that scales with the supply gives about 1.85 V at 1.32 V, above the kit's 1.65 V gate
-       limit, and every row still passes because ngspice models no oxide stress.
+     - A booster that scales with the supply gives about 1.85 V at 1.32 V, above the design's 1.65 V
+       limit (the kit rates lv MOS terminal pairs at 1.6 V), and every row still passes because ngspice
+       models no oxide stress.
      - high
      - The boosted rail is clamped, and the highest boosted phase level is measured in the whole
        modulator at every corner.
@@ -155,7 +156,7 @@ the pending list.
    * - F4
      - The pump always runs at full strength and a shunt burns what the load does not take. Clocks draw
        0.72 mW at typ and 0.98 mW at fast_cold against 0.15 mW, and at ss, 1.32 V and -40 C the boosted
-       rail reaches 1.67 to 1.69 V, above the 1.65 V gate limit.
+       rail reaches 1.67 to 1.69 V, above the design's 1.65 V limit.
      - high
      - Only the memory-gate switches are boosted (the pins take PMOS switches), the pump is sized for its
        load and regulated by skipping pump cycles, and the rail aims at about 1.55 V. Open: the pins now
