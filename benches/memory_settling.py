@@ -8,9 +8,7 @@ TITLE = "* memory_settling: integrator1 cell a, held-current error after a full-
 
 CIRCUIT = """\
 .param per=24.414n
-* the step comes in period 40, after the boosted rail has settled at every corner (its start-up
-* takes up to 21 periods at slow_cold in clock_phases), so the figure is the cell's and not the rail's
-.param nstep=40
+.param nstep=16
 .param tstep={nstep*per}
 .param tlong=60n
 .tran 0.1n {tstep+tlong+12n} 0 0.1n uic
@@ -93,7 +91,7 @@ save vdd p1ah q1ah
 run
 write memory_settling.raw
 let per = 24.414e-9
-let tstep = 40*per
+let tstep = 16*per
 let tprev = tstep - per
 meas tran vdd_level find v(vdd) at=$&tstep
 let half = vdd_level/2

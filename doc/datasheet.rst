@@ -111,12 +111,13 @@ Blocks
        and sinks, no self-biased loop
    * - clockgen
      - non-overlapping and advanced phases from kit standard cells, a charge-pumped rail held by a
-       shunt regulator for the boosted phases, whose shunt current is half returned to vdd through a
-       mirror; only p1ah and p2ah (the memory-gate switches) are used. The kit rates lv MOS terminal
-       pairs at 1.6 V. The boosted rail exceeds that at slow_cold (1.601 V) and at ss, 1.32 V and
-       -40 C (1.685 V), and the level shifters' PMOS exceed it from drain to source on each switching
-       edge, where the low output dips below ground: 1.61 V at fast_cold and 1.84 V at ss, 1.32 V and
-       -40 C (clock_phases on commit 019de8c, shifters read in an exploration copy of its deck).
+       shunt regulator for the boosted phases; only p1ah and p2ah (the memory-gate switches) are used.
+       The kit rates lv MOS terminal pairs at 1.6 V. The boosted phases exceed that at slow_cold
+       (1.652 V in modulator_dc, sign-off of commit 0c72a4f) and the rail at ss, 1.32 V and -40 C
+       (1.69 V in clock_phases), and the PMOS of all four level shifters exceed it from drain to source
+       on each switching edge, where the low output dips below ground: 1.60 to 1.62 V at fast_cold and
+       1.83 to 1.85 V at ss, 1.32 V and -40 C (clock_phases on commit eb6d0e3, the shifter nodes read
+       in an exploration copy of its deck).
    * - ullsi_ec
      - error-correction logic in SystemVerilog (rtl/ullsi_ec.sv), placed and routed by the kit's
        stock OpenROAD flow

@@ -269,8 +269,8 @@ the pending list.
        the settling at slow_hot that a larger memory capacitor would cost.
      - int1_noise at every corner, noise at 125 C, a row of at least 57 dB
    * - F17
-     - The power bench averaged periods 25 to 45, while the supply current still rose, and read 2.496 mW;
-       settled, typ drew 2.513 mW against 2.5 mW.
+     - The power bench averaged periods 25 to 45, inside the supply current's rise (2.496 mW); settled,
+       typ draws 2.513 mW against 2.5 mW.
      - medium
-     - Settled window; the shunt's current is mirrored back to vdd. 2.436 mW at typ.
+     - Settled window. Open: a shunt-current return stopped modulator_dc at slow_cold.
      - power

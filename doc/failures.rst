@@ -7,8 +7,9 @@ Rows still missed
 -----------------
 
 The table lists every row that the sign-off of commit 0c72a4f misses, with integrator1 extracted in
-the models configuration, its best figure and the attempts recorded. dc, dc_typ, loop_stability,
-overload_recovery and power_typ are met there, and so are the rows of the error-correction logic.
+the models configuration, its best figure and the attempts recorded. dc, dc_typ, loop_stability and
+overload_recovery are met there, and so are the rows of the error-correction logic. power_typ read
+2.496 mW there, inside the supply current's start-up; settled, it is missed (its row below).
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +25,11 @@ overload_recovery and power_typ are met there, and so are the rows of the error-
      - 1.04 % at ff, 1.08 V, 125 C (1 %)
      - none of its own; it moves with int1_leak at slow_hot
    * - memory_settling
-     - 1.08 % at slow_cold (0.1 %) with the step in period 16; 0.257 % with the step in period 40,
-       after the boosted rail has settled (see "memory_settling stepped inside the rail's start-up")
+     - 1.08 % at slow_cold (0.1 %); an exploration copy stepping in period 40, after the boosted
+       rail has settled, reads 0.257 % (see "memory_settling steps inside the rail's start-up")
      - the sizings of the track-loop table and the dac and bias changes, whose figures were read
        before the bench took each copy's own start (see "memory_settling read the two copies'
-       start-up") and with the step in period 16
+       start-up")
    * - int1_noise
      - 53.7 to 54.7 dB (57 dB)
      - six sizings in "Noise of integrator1 short of 57 dB"
@@ -50,6 +51,10 @@ overload_recovery and power_typ are met there, and so are the rows of the error-
      - -1.24 %FS at slow_cold, -1.20 %FS at slow_hot, -0.73 %FS at typ (±0.5 %FS); -0.38 %FS at
        fast_cold
      - three forms of the model's settling term, in "Settling term of the model and the DC result"
+   * - power_typ
+     - 2.513 mW at typ (2.5 mW), periods 60 to 100 at +0.5 FS (power bench on commit eb6d0e3)
+     - three clock-generator changes in "Modulator power 2.513 mW at typ once settled"; the third
+       read 2.436 mW but stopped the whole-loop transient at slow_cold
    * - boost_peak, boost_rail_high_supply, advance, advance_low_supply_hot
      - 1.652 V at slow_cold (1.65 V); 1.69 V at ss, 1.32 V, -40 C; 0.26 ns and 0.28 ns (0.3 ns)
      - three skip-regulated generators, each set aside because the whole-loop transient stopped
@@ -348,13 +353,13 @@ Outer thresholds 2.4 % inside their places at slow_cold
    by length, 1 um by 14.5 um sinks against 1 um by 12 um diode units.
 
 Modulator power 2.513 mW at typ once settled
-   The power bench averaged periods 25 to 45 of a 1.1 us run and read 2.496 mW at typ, but the
+   Open. The power bench averaged periods 25 to 45 of a 1.1 us run and read 2.496 mW at typ, but the
    quantizer inputs and the supply current settle for about 45 periods after the supply ramp. Over
-   periods 60 to 100 of a 2.6 us run at +0.5 FS the same circuit drew 2.513 mW against 2.5 mW (power
+   periods 60 to 100 of a 2.6 us run at +0.5 FS the circuit draws 2.513 mW against 2.5 mW (power
    bench on commit eb6d0e3). The bench now averages that settled window.
 
-   The largest standing current that carries no signal was the clock generator's shunt: the pump
-   runs every half period and the shunt burned what the boosted loads did not take, 146 uA of the
+   The largest standing current that carries no signal is the clock generator's shunt: the pump
+   runs every half period and the shunt burns what the boosted loads do not take, 146 uA of the
    rail's current at typ in the whole modulator (an exploration copy of the power deck with one
    ammeter per block: clock generator 0.51 mA of the 2.09 mA, integrator1 0.79 mA, integrator2
    0.49 mA, quantizer 0.22 mA, bias 0.05 mA, dac 0.02 mA). Attempts, each on the power bench at typ
@@ -362,20 +367,24 @@ Modulator power 2.513 mW at typ once settled
 
    1. Pump capacitors of 3.04 pF instead of 3.75 pF: clock power 636 uW against 724 uW in
       clock_phases at typ, but the rail started slower (24 periods at slow_cold against 21), which
-      moved memory_settling (then stepped in period 16) from 1.08 % to 1.92 %, and the power run
-      stopped on a time step at 38 ns (node iref). Left out.
+      moved memory_settling from 1.08 % to 1.92 %, and the power run stopped on a time step at
+      38 ns (node iref).
    2. A PMOS of five level-diode units mirroring the sense current into vdd: 685 uW in clock_phases
       at typ, but the rail fell 33 mV at typ and 77 mV at slow_cold, because the mirror took more
-      than the shunt's excess there (14 uA at slow_cold). Left out.
+      than the shunt's excess there (14 uA at slow_cold).
    3. A PMOS diode in the shunt's drain and a one-to-one mirror of it into vdd, so that half of the
-      excess returns to the supply: 2.424 mW, but int1_leak at slow_cold rose from 0.973 % to 1.011 %
-      with the rail 8 mV lower there. With the sense divider raised to 41.8 um the int1_leak run at
-      slow_cold stopped on a time step at 405 ns (node ibn1); a half-size mirror read 2.463 mW.
-   4. Kept: the one-to-one mirror with the sense divider's lower resistor at 44 um, which brings the
-      rail back to 1.601 V at slow_cold (1.531, 1.488 and 1.476 V at typ, slow_hot and fast_cold,
-      against 1.545, 1.507 and 1.484 V). The power bench reads 2.436 mW at typ, int1_leak 0.577,
-      1.244, 0.988 and 0.714 % at typ, slow_hot, slow_cold and fast_cold, and clock_phases 672 uW at
-      typ (single benches on the circuit of this change, integrator1 extracted).
+      excess returns to the supply: 2.424 mW, but int1_leak at slow_cold rose from 0.973 % to
+      1.011 % with the rail 8 mV lower there. With the sense divider's lower resistor at 41.8 um the
+      int1_leak run at slow_cold stopped on a time step at 405 ns (node ibn1), and a half-size
+      mirror read 2.463 mW. With the resistor at 44 um the rail came back to 1.601 V at slow_cold,
+      power read 2.436 mW, int1_leak 0.577, 1.244, 0.988 and 0.714 % at typ, slow_hot, slow_cold
+      and fast_cold, and memory_settling 0.037 % at slow_cold with the step in period 40, but
+      modulator_dc at slow_cold stopped on a time step at 3.26 us (node iref), so the change was
+      taken out again (it was commit 019de8c).
+
+   The whole-loop transient at slow_cold stops on a time step for some clock generators and not for
+   others (see the skip-regulated generators below), so a change to the generator needs the four
+   modulator_dc runs before it can stay.
 
 Swapped comparator inputs passed every bench
    The DC thresholds were found from a crossing of either sign and no bench read the thermometer
@@ -761,15 +770,16 @@ memory_settling read the two copies' start-up
    slow_cold is missed by a wide margin on the extracted integrator1. The schematic figures of earlier
    runs (0.33 % at slow_cold in the run of commit d4858eb) were read the old way.
 
-memory_settling stepped inside the rail's start-up
-   The bench stepped the input in period 16. At slow_cold the boosted rail takes about 21 periods to
-   settle (clock_phases), so the figure rested on the rail's start-up as much as on the cell. Two
-   clock-generator variants showed it: a 3.04 pF pump read 1.92 % and a shunt with a current return
-   read 0.090 %, against 1.08 % for the present generator. With the step in period 40 the 3.04 pF
-   pump read 0.241 % and the present generator 0.257 % (exploration copies of the bench at
-   slow_cold, integrator1 extracted). The step now comes in period 40, where the present generator
-   reads 0.257 % at slow_cold (memory_settling bench on the circuit of commit eb6d0e3), still over
-   0.1 %. The model takes its settling term from the same deck.
+memory_settling steps inside the rail's start-up
+   Open. The bench steps the input in period 16. At slow_cold the boosted rail takes about 21 periods
+   to settle (clock_phases), so the figure rests on the rail's start-up as much as on the cell. Two
+   clock-generator variants showed it: a 3.04 pF pump read 1.92 % against 1.08 % for the present
+   generator. With the step in period 40 (exploration copies of the bench at slow_cold, integrator1
+   extracted) the 3.04 pF pump read 0.241 %, the present generator 0.257 %, and the shunt with a
+   one-to-one current return of the power attempts 0.037 %; the reference copy's rail fell by
+   46 mV during its 60 ns track in both of the last two, so that droop does not explain their
+   difference, and what does was not found. The bench still steps in period 16, because the model
+   takes its settling term from the same deck and the model rows were not run with a later step.
 
 Overload baseline held the start-up
    The overload bench judged the limit cycle before the overload from period 20, but with the 1 pF

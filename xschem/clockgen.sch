@@ -444,8 +444,8 @@ T {reservoir of 45 pF, keeps the ripple of vddh near 35 mV} 1180 3340 0 0 0.15 0
 C {sg13g2_pr/rppd.sym} 1520 3300 0 0 {name=Rsupply w=0.5u l=523u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 3270 0 1 {name=l214 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 3330 0 1 {name=l215 sig_type=std_logic lab=sense}
-T {sense gate at 0.078 of the supply, a slope that offsets part of the threshold spread between slow and fast, and the level that keeps the boost at slow_cold with the current return} 1560 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 3520 0 0 {name=Rlower w=0.5u l=44u model=rppd body=vss b=0 m=1 spiceprefix=X}
+T {sense gate at 0.067 of the supply, a slope that offsets part of the threshold spread between slow and fast} 1560 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 3520 0 0 {name=Rlower w=0.5u l=37.3u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3490 0 1 {name=l216 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 0 3550 0 1 {name=l217 sig_type=std_logic lab=vss}
 T {divider to ground} 40 3560 0 0 0.15 0.15 {}
@@ -472,24 +472,8 @@ T {30 kOhm, error gain} 1180 3560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3520 0 0 {name=Mshunt l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05}
-C {lab_pin.sym} 1540 3490 0 1 {name=l228 sig_type=std_logic lab=shunt_mirror}
+C {lab_pin.sym} 1540 3490 0 1 {name=l228 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1500 3520 0 0 {name=l229 sig_type=std_logic lab=error}
 C {lab_pin.sym} 1540 3550 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 3520 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {shunt takes the excess pump current} 1560 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3520 0 0 {name=Mshunt_diode l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05}
-C {lab_pin.sym} 1920 3490 0 1 {name=l232 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1880 3520 0 0 {name=l233 sig_type=std_logic lab=shunt_mirror}
-C {lab_pin.sym} 1920 3550 0 1 {name=l234 sig_type=std_logic lab=shunt_mirror}
-C {lab_pin.sym} 1920 3520 0 1 {name=l235 sig_type=std_logic lab=vddh}
-T {diode that carries the shunt current, sized like the shunt} 1940 3560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 3520 0 0 {name=Mreturn l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05}
-C {lab_pin.sym} 2300 3490 0 1 {name=l236 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 2260 3520 0 0 {name=l237 sig_type=std_logic lab=shunt_mirror}
-C {lab_pin.sym} 2300 3550 0 1 {name=l238 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2300 3520 0 1 {name=l239 sig_type=std_logic lab=vddh}
-T {one-to-one mirror of the shunt: returns as much again of the excess to vdd, so the shunt burns half of it} 2320 3560 0 0 0.15 0.15 {}
