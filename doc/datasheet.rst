@@ -136,10 +136,10 @@ names no other run, are from the sign-off of commit 0c72a4f, the run of .ci/run 
 20 December 2026. The least and greatest figures are over the corners at which a row runs, and for
 the rows with 30 mismatch samples they are the mean minus and plus 3 sigma. The last column says
 whether the figure comes from the model, from a schematic or from integrator1's extracted layout. A
-row marked "not met" stands on the pending list with its reason. power_typ is the exception: the table's 2.496 mW
-is from the power bench's earlier window, inside the supply current's start-up. Averaged over periods
-60 to 100 of a 2.6 us run at +0.5 FS it reads 2.513 mW at typ against 2.5 mW (the clean-clone run of
-commit 6d5edaa on 21 December 2026), and the row is pending.
+row marked "not met" stands on the pending list with its reason. power_typ is the exception: the
+table's 2.496 mW is from the power bench's earlier window, inside the supply current's start-up.
+Averaged over periods 60 to 100 of a 2.6 us run at +0.5 FS it reads 2.513 mW at typ against 2.5 mW
+(the clean-clone run of commit 6d5edaa on 21 December 2026), and the row is pending.
 
 .. include:: characteristics.rst
 

@@ -23,7 +23,10 @@ overload_recovery are met there, and so are the rows of the error-correction log
        integrator1 over 1 %" (gate straps, jumpers, shields)
    * - int1_leak_low_supply_hot
      - 1.04 % at ff, 1.08 V, 125 C (1 %)
-     - none of its own; it moves with int1_leak at slow_hot
+     - it moves with int1_leak at slow_hot, whose sizings are its attempts too; the clock-generator
+       changes of "Modulator power 2.513 mW at typ once settled" read 1.007 % (3.04 pF pump),
+       0.994 % (shunt-current return, left out for int1_leak at slow_cold) and 1.004 % (the return
+       with the 44 um divider, left out for the slow_cold whole-loop stop) there
    * - memory_settling
      - 1.08 % at slow_cold (0.1 %); an exploration copy stepping in period 40, after the boosted
        rail has settled, reads 0.257 % (see "memory_settling steps inside the rail's start-up")
@@ -59,7 +62,9 @@ overload_recovery are met there, and so are the rows of the error-correction log
      - 1.652 V at slow_cold (1.65 V); 1.69 V at ss, 1.32 V, -40 C; 0.26 ns and 0.28 ns (0.3 ns)
      - three skip-regulated generators, each set aside because the whole-loop transient stopped
        (each met its clock_phases rows, and the third read 1.986 mW on power at typ), in "Clocks
-       drew 0.72 mW" and the second and third attempts of the skip-regulated clock generator
+       drew 0.72 mW" and the second and third attempts of the skip-regulated clock generator; at
+       ff, 1.08 V, 125 C the three clock-generator changes of the power row read 0.291, 0.289 and
+       0.291 ns of advance, because none moves the RC delay
 
 Integrators
 -----------

@@ -91,7 +91,9 @@ same corner, with noise from .noise at 125 C as an estimate. The limits are in
 The power bench now averages periods 60 to 100 of a 2.6 us run at +0.5 FS, once the supply
 current has settled, and reads 2.513 mW at typ against 2.5 mW (the clean-clone run of commit 6d5edaa
 on 21 December 2026); the 2.496 mW in the table is the earlier window, inside the start-up, and
-power_typ is pending. A blank cell is a corner that the row does not name. int1_noise runs at 125 C at every corner. The
+power_typ is pending.
+
+A blank cell is a corner that the row does not name. int1_noise runs at 125 C at every corner. The
 two rows at fast_cold with 1.08 V and 125 C keep cases of the crossed corners
 (doc/crossed_corners.rst). The longest bench is modulator_dc at slow_cold: 1930 s of CPU for the
 whole loop and 504 s for the model's block benches, on one thread. The three planted faults
